@@ -1,0 +1,29 @@
+Rutherm test mode: one double-sided measurement of a differential input, each leg through 5 kOhm
+.include $ROOT/benches/rutherm_bench.inc
+
+.param tclk = 62.5n
+.param tstart = 150n
+.param test_level = 1
+.options reltol=1e-4 interp
+
+* differential input about mid supply, stepped in with 1 ns edges before START
+vtest_p test_p 0 pwl(0 {vdd/2} 20n {vdd/2} 21n {vdd/2+vdiff/2})
+vtest_n test_n 0 pwl(0 {vdd/2} 20n {vdd/2} 21n {vdd/2-vdiff/2})
+rvinp test_p VINP 5k
+rvinn test_n VINN 5k
+
+.tran 0.2n 4.2u
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+run
+let vdd = v(vdd)
+let start = v(start)
+let done = v(done_bit)
+let vin_p = v(test_p)
+let vin_n = v(test_n)
+wrdata testmode.dat vdd start done code1 code2 codediff vin_p vin_n
+.endc
+.end

@@ -1,0 +1,77 @@
+"""Linearity bench: one whole-circuit measurement at each of five temperatures of the corner.
+
+ngspice sets the temperature once for an analysis, so each temperature is a deck of its own, written from the
+sign-off header and netlist and the body of benches/conversion.sp, and run in a process of its own.
+"""
+import os
+import subprocess
+import sys
+
+from measure import conversion
+from measure.waveform import MeasureError, read_wrdata
+
+TEMPERATURES = (0, 25, 50, 75, 100)
+REFERENCE = 50
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def compose_deck(header, netlist, body, temperature, root):
+    title, _, rest = body.partition("\n")
+    return "\n".join([title, header, f".temp {temperature}", netlist, rest.replace("$ROOT", root)])
+
+
+def corrected_errors(points, reference=REFERENCE):
+    """Error of D1 - D2 against the ideal ratio at each temperature, after removing the error at reference."""
+    if reference not in points:
+        raise MeasureError(f"no measurement at the correction temperature {reference} C")
+    offset = points[reference]["d_diff"] - points[reference]["ideal_diff"]
+    return {temperature: point["d_diff"] - point["ideal_diff"] - offset for temperature, point in points.items()}
+
+
+def run_temperature(folder, header, netlist, body, temperature):
+    run_folder = os.path.join(folder, f"temp_{temperature}")
+    os.makedirs(run_folder, exist_ok=True)
+    with open(os.path.join(run_folder, "run.sp"), "w") as handle:
+        handle.write(compose_deck(header, netlist, body, temperature, ROOT))
+    with open(os.path.join(run_folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+    with open(os.path.join(run_folder, "run.log"), "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, OMP_NUM_THREADS="1")).returncode
+    if status != 0:
+        raise MeasureError(f"ngspice failed at {temperature} C (exit {status}); see {run_folder}/run.log")
+    data = read_wrdata(os.path.join(run_folder, "conversion.dat"), ("time",) + conversion.COLUMNS)
+    return conversion.analyse(data, float(data["vdd"][0]))
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        netlist = handle.read()
+    with open(os.path.join(ROOT, "benches", "conversion.sp")) as handle:
+        body = handle.read()
+
+    points = {}
+    for temperature in TEMPERATURES:
+        points[temperature] = run_temperature(folder, header, netlist, body, temperature)
+        point = points[temperature]
+        print(f"d1_{temperature}c = {point['d1']}")
+        print(f"d2_{temperature}c = {point['d2']}")
+        print(f"d_diff_{temperature}c = {point['d_diff']}")
+        print(f"ideal_diff_{temperature}c = {point['ideal_diff']:.4f}")
+
+    errors = corrected_errors(points)
+    for temperature, error in errors.items():
+        print(f"corrected_error_{temperature}c = {error:.4f}")
+    print(f"span_codes = {points[100]['d_diff'] - points[0]['d_diff']}")
+    print(f"error_lsb = {max(abs(error) for error in errors.values()):.4f}")
+    print(f"t_meas_us = {max(point['t_meas_us'] for point in points.values()):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, OSError) as error:
+        sys.exit(f"linearity: {error}")
