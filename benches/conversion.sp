@@ -25,11 +25,10 @@ run
 let vdd = v(vdd)
 let start = v(start)
 let clk = v(clk)
-let rdy = v(rdy)
 let done = v(done_bit)
 let vp = v(sns)
 let vn = v(xcore.vn)
-let end_a = v(xcore.xbridge.end_a)
+let end_a = v(xcore.xbridge.enda)
 let end_b = v(snsb)
 let samp_top = v(samp_top)
 let q_vdd = v(q_vdd)*1e-9
@@ -38,6 +37,6 @@ let v_sensor = v(sns)-v(snsb)
 let i_sensor = i(vsensor)
 let v_rref = v(rref_top)
 let i_rref = 50e-6+0*v(rref_top)
-wrdata conversion.dat vdd start clk rdy done code1 code2 codediff vp vn end_a end_b samp_top q_vdd q_vddb v_sensor i_sensor v_rref i_rref
+wrdata conversion.dat vdd start clk ready_toggle done code1 code2 codediff vp vn end_a end_b samp_top q_vdd q_vddb v_sensor i_sensor v_rref i_rref
 .endc
 .end

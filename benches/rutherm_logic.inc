@@ -57,3 +57,9 @@ bcode1 code1 0 v = 512*v(c9)+256*v(c8)+128*v(c7)+64*v(c6)+32*v(c5)+16*v(c4)+8*v(
 bcode2 code2 0 v = 512*v(e9)+256*v(e8)+128*v(e7)+64*v(e6)+32*v(e5)+16*v(e4)+8*v(e3)+4*v(e2)+2*v(e1)+v(e0)
 bcodediff codediff 0 v = -1024*v(x10)+512*v(x9)+256*v(x8)+128*v(x7)+64*v(x6)+32*v(x5)+16*v(x4)+8*v(x3)
 + +4*v(x2)+2*v(x1)+v(x0)
+
+* decisions counted through a toggle, since a RDY pulse is shorter than the record's step
+aconst_high [VDD] [l_high] logic_in
+aready_count l_high l_rdy NULL NULL l_ready_toggle NULL ready_toggle
+.model ready_toggle d_tff clk_delay=10p set_delay=10p reset_delay=10p
+aready_out [l_ready_toggle] [ready_toggle] result_bit

@@ -23,28 +23,28 @@ xdps PS conv_p VSS cdac_pulldown wn=12
 xdns NS conv_p VSS cdac_pulldown wn=12
 
 * unary segments, 64 units each
-* 2 / 6 um: 0.7 / 0.8 kOhm at ss, 1.62 V, 100 C against 320 fF, so tau is 0.25 ns
+* 2 / 7 um: 0.7 / 0.8 kOhm at ss, 1.62 V, 100 C against 320 fF, so tau is 0.25 ns
 xcpu1 TOPP PU1 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
 xcnu1 TOPN NU1 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
-xdu1 DAC_U1 PU1 NU1 conv_p conv_b VDD VSS cdac_pair wn=2 wp=6
+xdu1 DAC_U1 PU1 NU1 conv_p conv_b VDD VSS cdac_pair wn=2 wp=7
 xcpu2 TOPP PU2 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
 xcnu2 TOPN NU2 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
-xdu2 DAC_U2 PU2 NU2 conv_p conv_b VDD VSS cdac_pair wn=2 wp=6
+xdu2 DAC_U2 PU2 NU2 conv_p conv_b VDD VSS cdac_pair wn=2 wp=7
 xcpu3 TOPP PU3 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
 xcnu3 TOPN NU3 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
-xdu3 DAC_U3 PU3 NU3 conv_p conv_b VDD VSS cdac_pair wn=2 wp=6
+xdu3 DAC_U3 PU3 NU3 conv_p conv_b VDD VSS cdac_pair wn=2 wp=7
 xcpu4 TOPP PU4 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
 xcnu4 TOPN NU4 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
-xdu4 DAC_U4 PU4 NU4 conv_p conv_b VDD VSS cdac_pair wn=2 wp=6
+xdu4 DAC_U4 PU4 NU4 conv_p conv_b VDD VSS cdac_pair wn=2 wp=7
 xcpu5 TOPP PU5 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
 xcnu5 TOPN NU5 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
-xdu5 DAC_U5 PU5 NU5 conv_p conv_b VDD VSS cdac_pair wn=2 wp=6
+xdu5 DAC_U5 PU5 NU5 conv_p conv_b VDD VSS cdac_pair wn=2 wp=7
 xcpu6 TOPP PU6 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
 xcnu6 TOPN NU6 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
-xdu6 DAC_U6 PU6 NU6 conv_p conv_b VDD VSS cdac_pair wn=2 wp=6
+xdu6 DAC_U6 PU6 NU6 conv_p conv_b VDD VSS cdac_pair wn=2 wp=7
 xcpu7 TOPP PU7 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
 xcnu7 TOPN NU7 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
-xdu7 DAC_U7 PU7 NU7 conv_p conv_b VDD VSS cdac_pair wn=2 wp=6
+xdu7 DAC_U7 PU7 NU7 conv_p conv_b VDD VSS cdac_pair wn=2 wp=7
 
 * binary segments, drivers scaled with the load down to the minimum width
 xcpb5 TOPP PB5 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=32 mult=32
@@ -139,7 +139,7 @@ xd d_p BOT CONV_P CONV_B VDD VSS cdac_tristate wn={wn} wp={wp}
 .subckt cdac_tristate D BOT CONV_P CONV_B VDD VSS wn=1 wp=3
 xnand D CONV_P gate_p VDD VSS cdac_nand
 xnor D CONV_B gate_n VDD VSS cdac_nor
-xmp BOT gate_p VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xmp BOT gate_p VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 xmn BOT gate_n VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends cdac_tristate
 
@@ -149,25 +149,25 @@ xmn BOT EN VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*w
 
 * small pmos: only the reset of a 15 fF node, and little junction on the floating node
 .subckt cdac_reset NODE EN_B VDD
-xmp NODE EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp NODE EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends cdac_reset
 
 .subckt cdac_inv A Y VDD VSS wn=0.42 wp=0.84
-xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends cdac_inv
 
 * minimum gates; the series devices are doubled in width
 .subckt cdac_nand A B Y VDD VSS
-xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmna Y A mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=0.84
 xmnb mid B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=0.84 ps=2.26
 .ends cdac_nand
 
 .subckt cdac_nor A B Y VDD VSS
-xmpa mid A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.244 as=0.487 pd=1.68 ps=3.94
-xmpb Y B mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.244 pd=3.94 ps=1.68
+xmpa mid A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.244 as=0.487 pd=1.68 ps=3.94
+xmpb Y B mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.244 pd=3.94 ps=1.68
 xmna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends cdac_nor

@@ -23,11 +23,7 @@ xcomparator TOPN TOPP GO DEC RDY VDD VSS comparator
 
 xloop CMP_EN RDY GO VDD VSS loopdelay
 
-* wire loads between the blocks
-cw_sns SNS VSS 20f
-cw_vn VN VSS 20f
-cw_ap AP VSS 40f
-cw_an AN VSS 40f
+* wire loads between the blocks; the analog nets carry theirs inside the cells
 cw_go GO VSS 10f
 cw_rdy RDY VSS 15f
 cw_dec DEC VSS 15f

@@ -8,7 +8,7 @@ from measure import logic
 from measure.waveform import (MeasureError, crossing, crossings, integer_code, read_wrdata,
                               settling_time_constant, value_at)
 
-COLUMNS = ("vdd", "start", "clk", "rdy", "done", "code1", "code2", "codediff", "vp", "vn", "end_a", "end_b",
+COLUMNS = ("vdd", "start", "clk", "ready_toggle", "done", "code1", "code2", "codediff", "vp", "vn", "end_a", "end_b",
            "samp_top", "q_vdd", "q_vddb", "v_sensor", "i_sensor", "v_rref", "i_rref")
 
 
@@ -85,7 +85,8 @@ def analyse(data, vdd):
     transistor = vdd * charge * 1e9
     window = (t >= start) & (t <= done)
     clock_edges = crossings(t[window], data["clk"][window], half, "rise").size
-    ready_edges = crossings(t[window], data["rdy"][window], half, "rise").size
+    toggle = data["ready_toggle"][window]
+    ready_edges = crossings(t[window], toggle, 0.5, "rise").size + crossings(t[window], toggle, 0.5, "fall").size
     logic_part = logic.energy_nj(clock_edges, ready_edges, vdd)
     figures["energy_transistor_nj"] = transistor
     figures["energy_logic_nj"] = logic_part

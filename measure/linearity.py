@@ -8,6 +8,7 @@ import subprocess
 import sys
 
 from measure import conversion
+from measure.deck import inline
 from measure.waveform import MeasureError, read_wrdata
 
 TEMPERATURES = (0, 25, 50, 75, 100)
@@ -17,7 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 def compose_deck(header, netlist, body, temperature, root):
     title, _, rest = body.partition("\n")
-    return "\n".join([title, header, f".temp {temperature}", netlist, rest.replace("$ROOT", root)])
+    return "\n".join([title, header, f".temp {temperature}", netlist, inline(rest, root)])
 
 
 def corrected_errors(points, reference=REFERENCE):

@@ -40,14 +40,14 @@ def conversion_record(tau_p=100e-9, tau_n=100e-9, code1=561, code2=461, r_sensor
     start = VDD * edge(time, 0.2e-6)
     done = VDD * edge(time, done_at)
     clk = VDD * (np.floor(time / 31.25e-9) % 2)
-    rdy = np.zeros_like(time)
+    ready_toggle = np.zeros_like(time)
     for first in (1.72e-6, 3.37e-6):
         for bit in range(10):
-            rdy += VDD * (edge(time, first + bit * 6e-9) - edge(time, first + bit * 6e-9 + 3e-9))
+            ready_toggle = np.where(time >= first + bit * 6e-9, 1.0 - ready_toggle, ready_toggle)
 
     i_sensor = np.full_like(time, 0.9 / r_sensor)
     columns = {
-        "time": time, "vdd": np.full_like(time, VDD), "start": start, "clk": clk, "rdy": rdy, "done": done,
+        "time": time, "vdd": np.full_like(time, VDD), "start": start, "clk": clk, "ready_toggle": ready_toggle, "done": done,
         "code1": np.where(time > done_at - 10e-9, code1, 0.0),
         "code2": np.where(time > done_at - 10e-9, code2, 0.0),
         "codediff": np.where(time > done_at - 10e-9, code1 - code2, 0.0),

@@ -1,0 +1,74 @@
+comparator decision time with dac loads and the loop clock
+
+.param vcm=1.0 vod=1m
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* top plates held at the common mode until 1 ns
+vcm cm0 0 {vcm}
+rcm cm0 cm 100
+vpre pre 0 pwl(0 0 1n 0 1.1n {vdd})
+xprep inp pre cm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpren inn pre cm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* dac arrays, the bottom plates set the overdrive of each window
+* window 0 presets dec low, so both judged decisions flip the latch
+xdacp inp botp sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=4096 mult=4096
+xdacn inn botn sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=4096 mult=4096
+vbotp botp0 0 pwl(0 0 1.5n 0 1.6n {-vod/2} 10.3n {-vod/2} 10.4n {vod/2} 19.3n {vod/2} 19.4n {-vod/2})
+vbotn botn0 0 pwl(0 0 1.5n 0 1.6n {vod/2} 10.3n {vod/2} 10.4n {-vod/2} 19.3n {-vod/2} 19.4n {vod/2})
+rbotp botp0 botp 10
+rbotn botn0 botn 10
+
+* enable from the logic, one window per overdrive
+ven en0 0 pwl(0 0 2n 0 2.1n {vdd} 10n {vdd} 10.1n 0 11n 0 11.1n {vdd} 19n {vdd} 19.1n 0 20n 0 20.1n {vdd})
+ren en0 en 1k
+
+xdelay en rdy clk vdd vss loopdelay
+cclk clk vss 10f
+xcmp inp inn clk dec rdy vdd vss comparator
+
+* logic inputs and their wires
+xldp decl dec vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xldn decl dec vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+cdec dec vss 15f
+xlrp rdyl rdy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlrn rdyl rdy vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+crdy rdy vss 15f
+
+.save v(clk) v(rdy) v(dec)
+.tran 5p 28n
+.csparam vsup={vdd}
+
+.control
+run
+let half = vsup/2
+let clk_to_rdy_plus = -1
+let clk_to_rdy_minus = -1
+let dec_plus = -1
+let dec_minus = -1
+meas tran clk_to_rdy_plus trig v(clk) val=half rise=1 td=11n targ v(rdy) val=half rise=1 td=11n
+meas tran dec_plus find v(dec) when v(rdy)=half rise=1 td=11n
+meas tran clk_to_rdy_minus trig v(clk) val=half rise=1 td=20n targ v(rdy) val=half rise=1 td=20n
+meas tran dec_minus find v(dec) when v(rdy)=half rise=1 td=20n
+
+* a missing edge reads as a failed decision
+let first = 999
+let second = 999
+if clk_to_rdy_plus gt 0
+  let first = clk_to_rdy_plus*1e9
+end
+if clk_to_rdy_minus gt 0
+  let second = clk_to_rdy_minus*1e9
+end
+let ok = 0
+if (dec_plus gt 0.9*vsup) and (dec_minus gt -0.5) and (dec_minus lt 0.1*vsup)
+  let ok = 1
+end
+echo t_decision_ns = $&first
+echo t_decision_ns = $&second
+echo dec_ok = $&ok
+.endc
+
+.end
