@@ -40,3 +40,4 @@ rq_vdd q_vdd 0 1e15
 bq_vddb 0 q_vddb i=-i(vddb)
 cq_vddb q_vddb 0 1n
 rq_vddb q_vddb 0 1e15
+.ic v(q_vdd)=0 v(q_vddb)=0

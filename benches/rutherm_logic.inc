@@ -5,7 +5,9 @@
 
 alogic_in [CLK RST_N START TEST TON3 TON2 TON1 TON0 RDY DEC]
 + [l_clk l_rst_n l_start l_test l_ton3 l_ton2 l_ton1 l_ton0 l_rdy l_dec] logic_in
-.model logic_in adc_bridge in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01} rise_delay=50p fall_delay=50p
+* one threshold and no unknown band: Icarus takes 0 to x and x to 1 as two rising edges, so a band would
+* clock the SAR register twice on one RDY
+.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 
 actrl [l_clk l_rst_n l_start l_test l_ton3 l_ton2 l_ton1 l_ton0 l_rdy l_dec]
 + [l_enda_hi l_endb_hi l_mux_test l_mux_swap l_samp_top l_samp l_conv l_cmp_en

@@ -70,27 +70,33 @@ def value_at(time, value, when):
     return float(np.interp(when, time, value))
 
 
-def settling_time_constant(time, value, begin, end, upper=0.3, lower=0.003):
+def settling_time_constant(time, value, begin, end, upper=0.3, lower=0.003, guard=2e-9):
     """Time constant of an exponential approach between begin and end.
 
-    The value at end is taken as final. ln|residual| is fitted where the residual lies between upper and lower
-    times the largest residual after begin.
+    The value guard seconds before end is taken as final, so that a step at the sampling instant itself is left
+    out. ln|residual| is fitted from where the residual first falls below upper times its largest value after
+    begin to where it first falls below lower times that value.
     """
+    end = end - guard
     window = (time >= begin) & (time <= end)
     if np.count_nonzero(window) < 10:
         raise MeasureError("too few points in the settling window")
     t = time[window]
     final = value_at(time, value, end)
     residual = np.abs(value[window] - final)
-    peak = residual.max()
+    start = int(np.argmax(residual))
+    peak = residual[start]
     if peak <= 0:
         raise MeasureError("the signal does not move in the settling window")
-    start = int(np.argmax(residual))
     t, residual = t[start:], residual[start:]
-    fit = (residual <= upper * peak) & (residual >= lower * peak)
-    if np.count_nonzero(fit) < 5:
-        raise MeasureError("too few points between the fit bounds; the record is too coarse or does not settle")
-    slope, _ = np.polyfit(t[fit], np.log(residual[fit]), 1)
+    first = int(np.argmax(residual <= upper * peak))
+    below = residual <= lower * peak
+    if not below.any():
+        raise MeasureError("the signal does not settle to the lower fit bound before the end of the window")
+    last = int(np.argmax(below))
+    if last - first < 5:
+        raise MeasureError("too few points between the fit bounds; the record is too coarse")
+    slope, _ = np.polyfit(t[first:last], np.log(residual[first:last]), 1)
     if slope >= 0:
         raise MeasureError("the residual grows; the signal does not settle")
     return -1.0 / slope

@@ -14,13 +14,15 @@ def pulse(time, on, off):
     return VDD * (edge(time, on) - edge(time, off))
 
 
-def approach(time, on, off, final, tau):
-    value = np.where(time >= on, final * (1 - np.exp(-(time - on) / tau)), 0.0)
+def approach(time, on, off, final, tau, initial=0.0, kick=0.0, kick_at=None):
+    value = np.where(time >= on, final + (initial - final) * np.exp(-(time - on) / tau), 0.0)
+    if kick_at is not None:
+        value = value + np.where(time >= kick_at, kick, 0.0)
     return np.where(time >= off, 0.0, value)
 
 
 def conversion_record(tau_p=100e-9, tau_n=100e-9, code1=561, code2=461, r_sensor=10.5e3, r_ref=10e3,
-                      bridge_ratio=1.1, core_power=200e-6, done_at=3.5e-6):
+                      bridge_ratio=1.1, core_power=200e-6, done_at=3.5e-6, initial=0.0, kick=0.0):
     time = np.arange(0.0, 3.8e-6, STEP)
     windows = [(0.35e-6, 1.70e-6), (2.00e-6, 3.35e-6)]
     sample_lead = 60e-9
@@ -30,7 +32,9 @@ def conversion_record(tau_p=100e-9, tau_n=100e-9, code1=561, code2=461, r_sensor
     samp_top = VDD * np.ones_like(time)
     for on, off in windows:
         samp_top -= pulse(time, off - sample_lead, off + 40e-9)
-    vp = approach(time, windows[0][0], windows[0][1], 0.92, tau_p) + approach(time, *windows[1], 0.88, tau_p)
+    kicks = [off - sample_lead - 0.5e-9 for _, off in windows]
+    vp = (approach(time, *windows[0], 0.92, tau_p, kick=kick, kick_at=kicks[0])
+          + approach(time, *windows[1], 0.88, tau_p, initial=initial, kick=kick, kick_at=kicks[1]))
     vn = approach(time, windows[0][0], windows[0][1], 0.90, tau_n) + approach(time, *windows[1], 0.90, tau_n)
 
     bridge_current = sum(pulse(time, on, off) / VDD for on, off in windows) * bridge_ratio * VDD / r_ref

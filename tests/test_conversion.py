@@ -83,3 +83,9 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     path.write_text("time vp\n0 0.1\n1e-9 0.2 0.4\n2e-9 0.3\n")
     with pytest.raises(MeasureError, match="fields"):
         read_wrdata(path)
+
+
+def test_head_start_and_sampling_kick_do_not_bend_the_fit(tmp_path, monkeypatch):
+    # the second polarity starts near its final value, and the sampling switch kicks the node by 4 mV
+    result = figures(tmp_path, monkeypatch, initial=0.85, kick=4e-3)
+    assert result["tau_ns"] == pytest.approx([100, 100], rel=0.03)
