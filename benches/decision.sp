@@ -41,34 +41,6 @@ crdy rdy vss 15f
 .tran 5p 28n
 .csparam vsup={vdd}
 
-.control
-run
-let half = vsup/2
-let clk_to_rdy_plus = -1
-let clk_to_rdy_minus = -1
-let dec_plus = -1
-let dec_minus = -1
-meas tran clk_to_rdy_plus trig v(clk) val=half rise=1 td=11n targ v(rdy) val=half rise=1 td=11n
-meas tran dec_plus find v(dec) when v(rdy)=half rise=1 td=11n
-meas tran clk_to_rdy_minus trig v(clk) val=half rise=1 td=20n targ v(rdy) val=half rise=1 td=20n
-meas tran dec_minus find v(dec) when v(rdy)=half rise=1 td=20n
-
-* a missing edge reads as a failed decision
-let first = 999
-let second = 999
-if clk_to_rdy_plus gt 0
-  let first = clk_to_rdy_plus*1e9
-end
-if clk_to_rdy_minus gt 0
-  let second = clk_to_rdy_minus*1e9
-end
-let ok = 0
-if (dec_plus gt 0.9*vsup) and (dec_minus gt -0.5) and (dec_minus lt 0.1*vsup)
-  let ok = 1
-end
-echo t_decision_ns = $&first
-echo t_decision_ns = $&second
-echo dec_ok = $&ok
-.endc
+.include $ROOT/benches/decision_measure.inc
 
 .end

@@ -6,9 +6,9 @@ Rutherm sleep: supply current after reset, clock stopped, no measurement
 .param test_level = 0
 .options interp
 
-vtest_mid test_mid 0 {vdd/2}
-rvinp test_mid VINP 5k
-rvinn test_mid VINN 5k
+* test pins tied off to VSS, as in the field
+rvinp VINP 0 5k
+rvinn VINN 0 5k
 
 .tran 1n 3u
 

@@ -1,0 +1,50 @@
+* decision time and DEC-to-RDY margin of the two judged decisions (after 11 ns and after 20 ns)
+.control
+run
+let half = vsup/2
+let clk_to_rdy_plus = -1
+let clk_to_rdy_minus = -1
+let dec_plus = -1
+let dec_minus = -1
+meas tran clk_to_rdy_plus trig v(clk) val=half rise=1 td=11n targ v(rdy) val=half rise=1 td=11n
+meas tran dec_plus find v(dec) when v(rdy)=half rise=1 td=11n
+meas tran clk_to_rdy_minus trig v(clk) val=half rise=1 td=20n targ v(rdy) val=half rise=1 td=20n
+meas tran dec_minus find v(dec) when v(rdy)=half rise=1 td=20n
+
+* dec must settle before rdy rises, because the logic samples dec on that edge
+let dec_edge_plus = -1
+let rdy_edge_plus = -1
+let dec_edge_minus = -1
+let rdy_edge_minus = -1
+meas tran dec_edge_plus when v(dec)=half rise=1 td=11n
+meas tran rdy_edge_plus when v(rdy)=half rise=1 td=11n
+meas tran dec_edge_minus when v(dec)=half fall=1 td=20n
+meas tran rdy_edge_minus when v(rdy)=half rise=1 td=20n
+
+* a missing edge reads as a failed decision
+let first = 999
+let second = 999
+if clk_to_rdy_plus gt 0
+  let first = clk_to_rdy_plus*1e9
+end
+if clk_to_rdy_minus gt 0
+  let second = clk_to_rdy_minus*1e9
+end
+let margin_plus = -999
+let margin_minus = -999
+if (dec_edge_plus gt 0) and (rdy_edge_plus gt 0)
+  let margin_plus = (rdy_edge_plus-dec_edge_plus)*1e9
+end
+if (dec_edge_minus gt 0) and (rdy_edge_minus gt 0)
+  let margin_minus = (rdy_edge_minus-dec_edge_minus)*1e9
+end
+let ok = 0
+if (dec_plus gt 0.9*vsup) and (dec_minus gt -0.5) and (dec_minus lt 0.1*vsup)
+  let ok = 1
+end
+echo t_decision_ns = $&first
+echo t_decision_ns = $&second
+echo dec_ok = $&ok
+echo dec_margin_ns = $&margin_plus
+echo dec_margin_ns = $&margin_minus
+.endc

@@ -1,0 +1,106 @@
+Design failures
+===============
+
+Each entry gives what failed, the cause and the fix. Figures are from schematic simulations with the kit's
+models.
+
+Whole circuit
+-------------
+
+Two SAR steps on one RDY edge
+   The first whole-circuit run at slow read D1 - D2 = -353 against an ideal of -156. The SAR register advanced
+   two steps on some RDY edges and stalled after eight decisions. The adc_bridge at the logic's inputs had a
+   20 mV band between its thresholds in which it drives an unknown level, and Icarus takes both 0 to x and x to 1
+   as rising edges. The bridge now has one threshold at VDD/2 and no unknown band. The same run then read
+   -156 (0.28 LSB from ideal).
+
+Charge meter started at 7e10 V
+   The slow run printed a negative energy. The supply-charge integrators (a 1 nF capacitor with a 1e15 Ohm leak)
+   took the operating-point current times 1e15 Ohm as their starting voltage, so the transient's charge was lost
+   in the last digits. The integrator nodes now start from .ic at 0 V.
+
+RDY edges missed in the record
+   The logic energy estimate counted 18 RDY edges instead of 20 at typical. A RDY pulse is 0.2 to 0.3 ns wide,
+   about the record's step. RDY now drives a toggle flip-flop in the testbench, whose output changes once for
+   each decision and is counted on both edges.
+
+Bridge time constant read as 768 ns
+   At fast the fit of the second polarity's settling gave 768 ns, so settle_tau read 1.7. Before the second
+   polarity the top plates are pulled back to VDD while the bottoms float, which lifts the bottoms and the bridge
+   node close to their final value before the bridge turns on. The top switches then open with a step of a few
+   millivolts, which the fit took as part of the final value, so the settled plateau entered the fit. The final
+   value is now taken 2 ns before the sampling instant, and only the first stretch between the fit bounds is
+   fitted. The same record gives 65 ns.
+
+d_cosim arguments in included files
+   A whole-circuit deck run outside sign-off found no logic image, because ngspice does not expand $ROOT inside
+   the d_cosim model's string arguments. Decks that the project runs itself (the linearity bench) now read their
+   includes in and replace $ROOT in the text.
+
+Blocks
+------
+
+Sleep leakage of 0.15 um PMOS
+   The first bridge leaked 200 nW at typical, 25 C (1.7 uW at fast, 0 C). pfet_01v8 at l = 0.15 um leaks about
+   0.1 nA/um at 25 C, 200 to 400 times more than at l = 0.18 um or as HVT. The bridge and top-plate switches are
+   pfet_01v8_hvt, and every other PMOS in the bridge, sampler and DAC drivers is at l = 0.18 um. The bridge alone
+   then leaks 0.79 nW.
+
+Sampler gates scaled by capacitance alone
+   Unary and B5 gates sized in proportion to their capacitance gave 5.25 and 5.14 ns at ss, 1.62 V, 0 C, over the
+   5 ns target, because narrow LVT devices conduct less per micrometre. They were widened, giving 3.9 and 3.7 ns.
+
+Comparator offset from the ready gate
+   The comparator resolved only inputs of 3 uV or more, always in favour of INN. The ready gate's pull-up stack
+   loaded the two sides differently. It was split into two half-width stacks in opposite order, and the offset
+   fell below 0.1 uV.
+
+Slow comparator reset
+   CLK falling to RDY falling took 0.40 ns at slow, because RDY waited for the latch outputs to recharge. CLK low
+   now clears RDY directly in the ready gate, giving 0.16 ns.
+
+Slow decision latch
+   A NOR latch with series PMOS took 0.46 ns at slow from the regeneration node to DEC. It was replaced by an
+   NMOS-set latch with a keeper, whose output the ready gate checks.
+
+Comparator slow at low common mode
+   With regular-Vt input devices the decision took 1.94 ns at slow and 0.8 V common mode. Low-Vt input devices
+   give 1.59 ns there.
+
+Loop delay shortened after a short RDY pulse
+   The first loop delay emptied its delay node with a 2 um NMOS driven by RDY, and after a 0.5 ns RDY pulse the
+   next delay fell from 4.2 to 2.9 ns. An 8 um NMOS driven from the buffered enable empties it within 0.17 ns.
+
+Loop delay spread
+   A stack of four 0.42 um PMOS into 20 MIM units gave over 10 ns at slow and spread 3.3 times between slow and
+   fast. Two 1 um PMOS in series with a high-threshold detector spread 2.6 times, and 35 units give 4.1 ns at
+   slow, 4.8 ns at ss, 1.62 V, 0 C and 1.6 ns at fast.
+
+Logic
+-----
+
+SAR reset cleared the code before the copy
+   Holding the SAR register in reset while the comparator enable is low cleared the code before the copy, which
+   happens one CLK after the enable falls. The register is held in reset while CONV is low instead, and CONV falls
+   at the copy edge.
+
+Enumerated state in a conditional
+   Icarus 13 refused an assignment of a conditional expression to the enumerated state. It is written as an
+   if/else.
+
+Testbenches
+-----------
+
+Unknown outputs over-reported
+   The logic testbench reported 1078 unknown outputs although every bit was defined: in Icarus 13, $isunknown of
+   a concatenation can return 1 for defined bits. Each output is now tested on its own.
+
+Sampling edge not checked
+   The logic testbench did not catch SAMP falling together with SAMP_TOP instead of half a CLK later. It now
+   checks that SAMP is still high just after SAMP_TOP falls.
+
+Charge-injection step lost in rounding
+   The sampler bench first gave the injection step in round millivolts, because a meas result keeps about seven
+   digits and the step was taken as the difference of two node voltages near 1.62 V. The bench now forms the
+   difference as a vector before measuring it, and measures across the capacitor (top minus bottom), which leaves
+   out the recovery bump on the bridge node.

@@ -1,0 +1,74 @@
+"""The decision bench's measurement, run in ngspice on stand-in waveforms with known edges."""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MEASURE = (ROOT / "benches" / "decision_measure.inc").read_text()
+
+
+def edges(pairs):
+    return " ".join(f"{time}n {level}" for time, level in pairs)
+
+
+def run(tmp_path, clk, rdy, dec):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = "\n".join([
+        "decision measurement on stand-in waveforms",
+        ".param vdd=1.8",
+        f"vclk clk 0 pwl(0 0 {edges(clk)})",
+        f"vrdy rdy 0 pwl(0 0 {edges(rdy)})",
+        f"vdec dec 0 pwl(0 0 {edges(dec)})",
+        "rclk clk 0 1k", "rrdy rdy 0 1k", "rdec dec 0 1k",
+        ".tran 5p 28n",
+        ".csparam vsup={vdd}",
+        MEASURE,
+        ".end",
+    ])
+    (tmp_path / "run.sp").write_text(deck)
+    log = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    figures = {}
+    for name, value in re.findall(r"^(t_decision_ns|dec_ok|dec_margin_ns) = (\S+)$", log, re.MULTILINE):
+        figures.setdefault(name, []).append(float(value))
+    return figures
+
+
+# clock edges at 12 and 21 ns; dec rises in the first window and falls in the second
+CLK = [(11.95, 0), (12.05, 1.8), (14.95, 1.8), (15.05, 0), (20.95, 0), (21.05, 1.8), (23.95, 1.8), (24.05, 0)]
+
+
+def rdy_after(first, second):
+    return [(11.0 + first - 0.05, 0), (11.0 + first + 0.05, 1.8), (15.1, 1.8), (15.2, 0),
+            (20.0 + second - 0.05, 0), (20.0 + second + 0.05, 1.8), (24.1, 1.8), (24.2, 0)]
+
+
+def dec_before(first, second):
+    return [(first - 0.05, 0), (first + 0.05, 1.8), (second - 0.05, 1.8), (second + 0.05, 0)]
+
+
+def test_known_decision_times_and_margins(tmp_path):
+    figures = run(tmp_path, CLK, rdy_after(2.0, 2.5), dec_before(12.8, 22.2))
+    assert figures["t_decision_ns"] == pytest.approx([1.0, 1.5], abs=0.01)
+    assert figures["dec_margin_ns"] == pytest.approx([0.2, 0.3], abs=0.01)
+    assert figures["dec_ok"] == [1.0]
+
+
+def test_late_dec_gives_a_negative_margin(tmp_path):
+    figures = run(tmp_path, CLK, rdy_after(2.0, 2.5), dec_before(13.2, 22.7))
+    assert figures["dec_margin_ns"] == pytest.approx([-0.2, -0.2], abs=0.01)
+
+
+def test_wrong_decisions_fail(tmp_path):
+    stuck_low = run(tmp_path, CLK, rdy_after(2.0, 2.5), [(1.0, 0)])
+    assert stuck_low["dec_ok"] == [0.0]
+    assert stuck_low["dec_margin_ns"] == [-999.0, -999.0]
+
+
+def test_missing_ready_reads_as_no_decision(tmp_path):
+    figures = run(tmp_path, CLK, [(1.0, 0)], dec_before(12.8, 22.2))
+    assert figures["t_decision_ns"] == [999.0, 999.0]
+    assert figures["dec_ok"] == [0.0]
