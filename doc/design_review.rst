@@ -92,9 +92,11 @@ signoff/rutherm.toml; "block" runs are the hand-run decks in benches/blocks/.
    * - R13
      - Two large bridge switches off with VDD across them leak in sleep.
      - Minor
-     - HVT PMOS switches. The bridge bench compared both sleep rails: both ends high leaks 0.44 nW less at
-       typical, 25 C; the ends stay low in sleep, and the whole circuit is within the stretch row.
-     - benches/blocks/bridge_block.sp; sleep at typical.
+     - HVT PMOS switches. The bridge alone leaks 0.44 nW less with both ends high at typical, 25 C, but a
+       variant of the whole-circuit sleep bench with the logic's sleep state changed to both ends high (run once
+       at typical, test pins at mid supply) drew 318 nW, because the bridge node at VDD leaks through the LVT
+       test mux. The ends stay low in sleep.
+     - benches/blocks/bridge_block.sp; sleep at typical (11.2 nW).
    * - C1
      - RDY drops the comparator clock as it clocks the SAR register, so the comparator can reset and remove its
        decision before a flip-flop behind a clock tree captures it. d_cosim captures at the RDY event and no row
