@@ -1,12 +1,6 @@
 """Figures of one double-sided measurement, from the table that benches/conversion.sp writes."""
-import os
-import sys
-
-import numpy as np
-
-from measure import logic
-from measure.waveform import (MeasureError, crossing, crossings, integer_code, read_wrdata,
-                              settling_time_constant, value_at)
+from measure import bench, logic
+from measure.waveform import MeasureError, crossing, crossings, settling_time_constant, value_at
 
 COLUMNS = ("vdd", "start", "clk", "ready_toggle", "done", "code1", "code2", "codediff", "vp", "vn", "end_a", "end_b",
            "samp_top", "q_vdd", "q_vddb", "v_sensor", "i_sensor", "v_rref", "i_rref")
@@ -37,14 +31,7 @@ def analyse(data, vdd):
     half = vdd / 2
     figures = {}
 
-    start = crossing(t, data["start"], half, "rise", name="START")
-    done = crossing(t, data["done"], half, "rise", after=start, name="DONE")
-    read_at = min(done + 5e-9, t[-1])
-    code1 = integer_code(value_at(t, data["code1"], read_at), "D1")
-    code2 = integer_code(value_at(t, data["code2"], read_at), "D2")
-    difference = integer_code(value_at(t, data["codediff"], read_at), "DIFF")
-    if difference != code1 - code2:
-        raise MeasureError(f"DIFF = {difference} but D1 - D2 = {code1 - code2}")
+    start, done, code1, code2, difference = bench.codes(data, vdd)
     figures["d1"] = code1
     figures["d2"] = code2
     figures["d_diff"] = difference
@@ -96,20 +83,5 @@ def analyse(data, vdd):
     return figures
 
 
-def report(figures, stream=sys.stdout):
-    for name, value in figures.items():
-        for item in (value if isinstance(value, list) else [value]):
-            print(f"{name} = {item:.6g}", file=stream)
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    data = read_wrdata(os.path.join(folder, "conversion.dat"), ("time",) + COLUMNS)
-    report(analyse(data, float(np.median(data["vdd"]))))
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"conversion: {error}")
+    bench.main("conversion", "conversion.dat", COLUMNS, analyse)

@@ -1,11 +1,8 @@
 """Sleep power: mean supply current of the idle circuit after it has settled, plus the logic's leakage."""
-import os
-import sys
-
 import numpy as np
 
-from measure import logic
-from measure.waveform import MeasureError, read_wrdata
+from measure import bench, logic
+from measure.waveform import MeasureError
 
 COLUMNS = ("vdd", "i_vdd", "i_vddb")
 SETTLED = 2e-6
@@ -22,14 +19,5 @@ def analyse(data, vdd, settled=SETTLED):
     return {"power_analog_nw": analog, "power_logic_nw": logic_part, "power_nw": analog + logic_part}
 
 
-def main():
-    data = read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sleep.dat"), ("time",) + COLUMNS)
-    for name, value in analyse(data, float(np.median(data["vdd"]))).items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"sleep: {error}")
+    bench.main("sleep", "sleep.dat", COLUMNS, analyse)

@@ -60,3 +60,9 @@ def test_sleep_short_record_fails(monkeypatch):
     monkeypatch.setattr(sleep.logic, "leakage_nw", lambda: 1.5)
     with pytest.raises(MeasureError, match="too soon"):
         sleep.analyse(sleep_record(4e-9, 1e-9, end=2.2e-6), VDD)
+
+
+def test_missing_record_ends_the_run_with_an_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="testmode: cannot read"):
+        testmode.bench.main("testmode", "testmode.dat", testmode.COLUMNS, testmode.analyse)
