@@ -38,7 +38,7 @@ signoff/rutherm.toml; "block" runs are the hand-run decks in benches/blocks/.
      - Linearity is a command bench that writes one deck per temperature from the sign-off header and netlist
        and runs five ngspice processes.
      - tests/test_linearity.py (a planted 3 LSB bow is reported as 3; a failed or garbled run fails); the
-       typical linearity run, whose D1 - D2 spans 236 codes from 0 to 100 C.
+       linearity runs, whose D1 - D2 spans 235 codes from 0 to 100 C at typical and slow and 234 at fast.
    * - R4
      - The energy budget left out the 27th cycle, the DAC charge and the logic, which draws no current in
        d_cosim.

@@ -23,21 +23,29 @@ fixes, and doc/failures.rst the design failures met on the way.
 ## Results
 
 Every figure below comes from a schematic simulation (ngspice 45, sky130A models, junction areas and estimated
-wire loads) of the whole circuit with the logic in d_cosim, except where a block bench is named. Corners: typical
-(tt, 1.8 V, 25 C), slow (ss, 1.62 V, 100 C, res and cap high), fast (ff, 1.98 V, 0 C, res and cap low).
+wire loads) of the whole circuit with the logic in d_cosim, except the decision rows, which simulate the
+comparator and its loop delay with their loads. The figures are those of the sign-off benches in the CI run of
+`make test` on a clean clone (commit 2f9a9f2). Corners: typical (tt, 1.8 V, 25 C), slow (ss, 1.62 V, 100 C,
+res and cap high), fast (ff, 1.98 V, 0 C, res and cap low).
 
-| Row | Limit | Typical | Slow | Fast | Run |
+| Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
 | D1 - D2 against ideal, uncorrected | 2 LSB | 0.01 | 0.28 | 0.09 | conversion |
-| Measurement time | 5 us | 3.63 | 3.63 | 3.51 | conversion |
-| Bridge settling | 9 tau | 14.3 | 9.6 | 20.0 | conversion |
+| D1 - D2 against ideal at 0 to 100 C, after correction at 50 C | 2 LSB | 0.71 | 0.64 | 0.82 | linearity |
+| Span of D1 - D2 from 0 to 100 C | | 235 codes | 235 codes | 234 codes | linearity |
+| Measurement time, START to DONE | 5 us | 3.63 | 3.63 | 3.51 | linearity |
+| Bridge on-time over tau | 9 | 14.3 | 9.6 | 20.0 | conversion |
 | Bridge energy over VDD^2 t_on/R_ref | 0.9 to 1.3 | 1.02 to 1.07 | 1.04 to 1.11 | 0.98 to 1.02 | conversion |
+| Sigma of D1 - D2 at 50 C, 24 mismatch samples | 4 LSB | 1.79 | | | conversion |
 | Energy per measurement | 1.5 nJ | 1.22 (0.99 transistors, 0.23 logic estimate) | | | conversion |
-| Test mode at +/-150 mV, (D1 - D2)/2 against ideal | 2 LSB | 0.17 (+150 mV) | 0.24 | 0.20 | testmode |
-| Comparator decision at 1 mV | 4 ns | 0.78 | 1.19 | 0.56 | decision |
+| Test mode, (D1 - D2)/2 against ideal, five inputs within +/-150 mV | 2 LSB | 0.21 | 0.24 | 0.20 | testmode |
+| Comparator decision at 1 mV | 4 ns | 0.78 | 1.19 | 0.55 | decision |
 | DEC settled before RDY | 0 ns | 0.14 | 0.22 | 0.10 | decision |
 | Sleep power, 25 C (stretch) | 20 nW | 11.2 (9.2 analog, 2.0 logic estimate) | | | sleep |
 | Rate (stretch) | 400 kS/s | 275 | | | conversion |
+
+The specification asks for the decision time after extraction. The comparator is not drawn yet, so the figure is
+the schematic's. The noise, model agreement, logic bench and flow rows are not built yet.
 
 The logic draws no current in d_cosim. Its energy and leakage are estimated from the registers that yosys maps and
 the clock edges of the run, with sky130_fd_sc_hd__dfrtp_1 figures from the kit's typical Liberty and the same again
@@ -80,5 +88,5 @@ Both install the Python packages that the scripts import (numpy, pytest) and bui
 with Icarus and its register count with yosys. The specification names scipy too; nothing imports it, so it is
 not installed. .ci/run calls `make test`.
 
-One whole-circuit run (benches/conversion.sp) takes about 2.5 minutes of CPU at slow. A whole `make test`
-takes about 25 minutes on 8 cores.
+One whole-circuit run (benches/conversion.sp at slow) took 147 s of CPU. The whole CI run of commit 2f9a9f2
+(.ci/run on a clean clone, 8 cores) took 1144 s, of which sign-off took 1138 s.
