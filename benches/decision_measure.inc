@@ -1,4 +1,4 @@
-* decision time and DEC-to-RDY margin of the two judged decisions (after 11 ns and after 20 ns)
+* decision time and DEC-to-RDY margin of the two judged decisions (after 11 ns and after 22 ns)
 .control
 run
 let half = vsup/2
@@ -8,8 +8,8 @@ let dec_plus = -1
 let dec_minus = -1
 meas tran clk_to_rdy_plus trig v(clk) val=half rise=1 td=11n targ v(rdy) val=half rise=1 td=11n
 meas tran dec_plus find v(dec) when v(rdy)=half rise=1 td=11n
-meas tran clk_to_rdy_minus trig v(clk) val=half rise=1 td=20n targ v(rdy) val=half rise=1 td=20n
-meas tran dec_minus find v(dec) when v(rdy)=half rise=1 td=20n
+meas tran clk_to_rdy_minus trig v(clk) val=half rise=1 td=22n targ v(rdy) val=half rise=1 td=22n
+meas tran dec_minus find v(dec) when v(rdy)=half rise=1 td=22n
 
 * dec must settle before rdy rises, because the logic samples dec on that edge
 let dec_edge_plus = -1
@@ -18,8 +18,8 @@ let dec_edge_minus = -1
 let rdy_edge_minus = -1
 meas tran dec_edge_plus when v(dec)=half rise=1 td=11n
 meas tran rdy_edge_plus when v(rdy)=half rise=1 td=11n
-meas tran dec_edge_minus when v(dec)=half fall=1 td=20n
-meas tran rdy_edge_minus when v(rdy)=half rise=1 td=20n
+meas tran dec_edge_minus when v(dec)=half fall=1 td=22n
+meas tran rdy_edge_minus when v(rdy)=half rise=1 td=22n
 
 * a missing edge reads as a failed decision
 let first = 999

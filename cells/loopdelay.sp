@@ -13,12 +13,13 @@ xbp sb s VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6
 xbn sb s VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the 8 um discharge gate
 
 * delay stage from dac driver devices
-* a two-high stack of 1 um pfets charges 35 mim units (140 to 175 fF), so the delay follows
-* the dac drivers over process, supply, temperature and cap corner: 4.0 ns at slow, 1.6 ns at fast
+* a two-high stack of 1 um pfets charges 56 mim units (170 to 280 fF), so the delay follows
+* the dac drivers over process, supply, temperature and cap corner: 5.9 ns at slow, 2.2 ns at fast,
+* about 1 ns more than the largest dac step needs at slow with the logic delay added
 xdp1 dm1 sb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak charge path, 1 um spreads least over corners
 xdp2 d sb dm1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak charge path, 1 um spreads least over corners
-xdn d sb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ empties 175 fF within the 0.17 ns rdy pulse at fast
-xcd d VSS sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=35 mult=35 $ sets the delay
+xdn d sb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ empties 280 fF within the 0.17 ns rdy pulse at fast
+xcd d VSS sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=56 mult=56 $ sets the delay
 cwd d VSS 2f $ wire across the mim units
 
 * threshold buffers

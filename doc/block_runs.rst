@@ -95,8 +95,22 @@ Worst decision time at 1 mV and 0.1 mV, for common modes 0.8, 1.0 and 1.2 V:
      - 0.74 / 0.81 ns
      - 0.121 ns
 
-Every decision was correct, including 0.1 mV straight after a 10 mV decision of the other sign. The loop delay
-from RDY falling to GO rising is 4.09 ns at slow, 4.76 ns at ss, 1.62 V, 0 C, 2.43 ns at typical, 2.07 ns at
-ff, 1.62 V, 100 C and 1.60 ns at fast. GO falls 0.18 ns after RDY rises at slow. The delay's charging PMOS are
-l = 0.15 um devices while the DAC drivers' PMOS are l = 0.18 um, so the two track less closely than planned;
-the whole-circuit conversions still read within 0.3 LSB of ideal at all three corners.
+Every decision was correct, including 0.1 mV straight after a 10 mV decision of the other sign. Those figures
+were taken with 35 delay units; the decision times do not depend on them.
+
+The loop delay, with 56 units, from RDY falling to GO rising is 5.89 ns at slow, 6.85 ns at ss, 1.62 V, 0 C,
+3.46 ns at typical, 2.88 ns at ff, 1.62 V, 100 C and 2.25 ns at fast. GO falls 0.18 ns after RDY rises at slow, and
+a 0.25 ns RDY pulse empties the delay node as fully as a 0.5 ns one.
+
+DAC with its sampler (cdac_block.sp)
+------------------------------------
+
+The largest step that a trial makes, four unary segments at once (512 codes), settles to within a quarter code
+of its final value 4.39 ns after the control edge at the logic output at slow, 3.77 ns at ss, 1.62 V, 0 C,
+2.55 ns at typical, 2.53 ns at ff, 1.62 V, 100 C and 1.64 ns at fast. The DAC's next decision comes one RDY pulse
+plus one loop delay after RDY rises, and its control edge one logic delay after it, so the margin is 1.1 ns at slow,
+2.7 ns at ss, 1.62 V, 0 C, 0.8 ns at typical and 0.5 ns at fast. At ff, 1.62 V, 100 C it is only about 0.2 ns with a
+0.4 ns logic delay. The gain from code 0 to 1023 is 0.992 to 0.995 of ideal (the top-plate parasitic), one LSB
+unit moves the input by 0.986 to 0.996 codes, and the offset capacitor shifts the codes by 0.67 to 0.71 of a
+code against the 0.75 of an ideal series pair, because its middle node carries about 1 fF of parasitic. The top
+plates sit at 0.564 to 0.567 VDD during the conversion.

@@ -73,8 +73,14 @@ Loop delay shortened after a short RDY pulse
 
 Loop delay spread
    A stack of four 0.42 um PMOS into 20 MIM units gave over 10 ns at slow and spread 3.3 times between slow and
-   fast. Two 1 um PMOS in series with a high-threshold detector spread 2.6 times, and 35 units give 4.1 ns at
-   slow, 4.8 ns at ss, 1.62 V, 0 C and 1.6 ns at fast.
+   fast. Two 1 um PMOS in series with a high-threshold detector spread 2.6 times.
+
+DAC not settled when the comparator fired
+   With a loop delay of 4.1 ns at slow, a 512-code trial step of the DAC was still 1.8 codes from its final value
+   when the next decision started, because the control edge reaches the DAC one logic delay (0.75 ns) after RDY
+   and the drivers then need 4.4 ns to settle to a quarter code. The whole-circuit runs read correctly only
+   because no input lay near a major transition. The delay capacitor went from 35 to 56 units: 5.9 ns at slow,
+   leaving 1.1 ns of margin, and 2.2 ns at fast.
 
 Logic
 -----

@@ -24,7 +24,7 @@ def run(tmp_path, clk, rdy, dec):
         f"vrdy rdy 0 pwl(0 0 {edges(rdy)})",
         f"vdec dec 0 pwl(0 0 {edges(dec)})",
         "rclk clk 0 1k", "rrdy rdy 0 1k", "rdec dec 0 1k",
-        ".tran 5p 28n",
+        ".tran 5p 32n",
         ".csparam vsup={vdd}",
         MEASURE,
         ".end",
@@ -37,13 +37,13 @@ def run(tmp_path, clk, rdy, dec):
     return figures
 
 
-# clock edges at 12 and 21 ns; dec rises in the first window and falls in the second
-CLK = [(11.95, 0), (12.05, 1.8), (14.95, 1.8), (15.05, 0), (20.95, 0), (21.05, 1.8), (23.95, 1.8), (24.05, 0)]
+# clock edges at 12 and 23 ns; dec rises in the first window and falls in the second
+CLK = [(11.95, 0), (12.05, 1.8), (14.95, 1.8), (15.05, 0), (22.95, 0), (23.05, 1.8), (25.95, 1.8), (26.05, 0)]
 
 
 def rdy_after(first, second):
     return [(11.0 + first - 0.05, 0), (11.0 + first + 0.05, 1.8), (15.1, 1.8), (15.2, 0),
-            (20.0 + second - 0.05, 0), (20.0 + second + 0.05, 1.8), (24.1, 1.8), (24.2, 0)]
+            (22.0 + second - 0.05, 0), (22.0 + second + 0.05, 1.8), (26.1, 1.8), (26.2, 0)]
 
 
 def dec_before(first, second):
@@ -51,14 +51,14 @@ def dec_before(first, second):
 
 
 def test_known_decision_times_and_margins(tmp_path):
-    figures = run(tmp_path, CLK, rdy_after(2.0, 2.5), dec_before(12.8, 22.2))
+    figures = run(tmp_path, CLK, rdy_after(2.0, 2.5), dec_before(12.8, 24.2))
     assert figures["t_decision_ns"] == pytest.approx([1.0, 1.5], abs=0.01)
     assert figures["dec_margin_ns"] == pytest.approx([0.2, 0.3], abs=0.01)
     assert figures["dec_ok"] == [1.0]
 
 
 def test_late_dec_gives_a_negative_margin(tmp_path):
-    figures = run(tmp_path, CLK, rdy_after(2.0, 2.5), dec_before(13.2, 22.7))
+    figures = run(tmp_path, CLK, rdy_after(2.0, 2.5), dec_before(13.2, 24.7))
     assert figures["dec_margin_ns"] == pytest.approx([-0.2, -0.2], abs=0.01)
 
 
@@ -69,6 +69,6 @@ def test_wrong_decisions_fail(tmp_path):
 
 
 def test_missing_ready_reads_as_no_decision(tmp_path):
-    figures = run(tmp_path, CLK, [(1.0, 0)], dec_before(12.8, 22.2))
+    figures = run(tmp_path, CLK, [(1.0, 0)], dec_before(12.8, 24.2))
     assert figures["t_decision_ns"] == [999.0, 999.0]
     assert figures["dec_ok"] == [0.0]

@@ -4,11 +4,11 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * enable from the logic
-ven en0 0 pwl(0 0 2n 0 2.1n {vdd} 27n {vdd} 27.1n 0)
+ven en0 0 pwl(0 0 2n 0 2.1n {vdd} 32n {vdd} 32.1n 0)
 ren en0 en 1k
 
 * ready pulses of 0.5 ns and 0.25 ns through a driver like the comparator output
-vrdy r0 0 pwl(0 0 10n 0 10.1n {vdd} 10.6n {vdd} 10.7n 0 18n 0 18.1n {vdd} 18.35n {vdd} 18.45n 0)
+vrdy r0 0 pwl(0 0 10n 0 10.1n {vdd} 10.6n {vdd} 10.7n 0 20n 0 20.1n {vdd} 20.35n {vdd} 20.45n 0)
 rrdy r0 r1 1k
 xr2p rdyb r1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xr2n rdyb r1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -30,7 +30,7 @@ cdec dec vss 20f
 crdyc rdyc vss 20f
 
 .save v(en) v(rdy) v(go)
-.tran 5p 30n
+.tran 5p 36n
 .csparam vsup={vdd}
 
 .control
