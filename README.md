@@ -25,7 +25,7 @@ fixes, and doc/failures.rst the design failures met on the way.
 Every figure below comes from a schematic simulation (ngspice 45, sky130A models, junction areas and estimated
 wire loads) of the whole circuit with the logic in d_cosim, except the decision rows, which simulate the
 comparator and its loop delay with their loads. The figures are those of the sign-off benches in the CI run of
-`make test` on a clean clone (commit 2f9a9f2). Corners: typical (tt, 1.8 V, 25 C), slow (ss, 1.62 V, 100 C,
+`make test` on a clean clone (commit 77718c5). Corners: typical (tt, 1.8 V, 25 C), slow (ss, 1.62 V, 100 C,
 res and cap high), fast (ff, 1.98 V, 0 C, res and cap low).
 
 | Row | Limit | Typical | Slow | Fast | Bench |
@@ -88,5 +88,5 @@ Both install the Python packages that the scripts import (numpy, pytest) and bui
 with Icarus and its register count with yosys. The specification names scipy too; nothing imports it, so it is
 not installed. .ci/run calls `make test`.
 
-One whole-circuit run (benches/conversion.sp at slow) took 147 s of CPU. The whole CI run of commit 2f9a9f2
-(.ci/run on a clean clone, 8 cores) took 1144 s, of which sign-off took 1138 s.
+One whole-circuit run (benches/conversion.sp at slow) took 147 s of CPU. The whole CI run of commit 77718c5
+(.ci/run on a clean clone, 8 cores) took 1322 s, of which sign-off took 1315 s.
