@@ -88,5 +88,5 @@ Both install the Python packages that the scripts import (numpy, pytest) and bui
 with Icarus and its register count with yosys. The specification names scipy too; nothing imports it, so it is
 not installed. .ci/run calls `make test`.
 
-One whole-circuit run (benches/conversion.sp at slow, commit 77718c5) took 153 s of CPU. The whole CI run of commit 77718c5
-(.ci/run on a clean clone, 8 cores) took 1322 s, of which sign-off took 1315 s.
+One whole-circuit run (benches/conversion.sp at slow, commit 77718c5) took 153 s of CPU. The whole CI run of
+that commit (.ci/run on a clean clone, 8 cores) took 1322 s, of which sign-off took 1315 s.
