@@ -8,6 +8,10 @@ one polarity (D1) and then reversed (D2), so D1 - D2 doubles the signal and canc
 injection of everything after the bridge. Bridge and DAC both work from VDD, so the code is ratiometric and no
 voltage reference is needed.
 
+The figures below are from schematic simulations with the kit's models: block figures from the decks in
+benches/blocks/ (recorded in doc/block_runs.rst), whole-circuit figures from the sign-off benches (the results
+table of the README).
+
 Bridge
 ------
 
