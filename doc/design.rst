@@ -43,7 +43,7 @@ top plates at VDD. The top switches open first, which fixes the charge on the to
 open half a CLK later. Half a CLK after that the DAC drivers take over: the sampling-only units go to VSS and
 the switched units to the first trial, so the top plates sit near 9/16 VDD during the conversion. The top-plate
 parasitic holds no signal charge, because the tops are at VDD while the input is sampled, so it attenuates the
-comparator input by about 0.3 % but does not move any code. It is not compensated.
+comparator input by 0.5 to 0.8 % but does not move any code. It is not compensated.
 
 A capacitor of 0.75 unit (one unit in series with three, its middle node reset to VDD during sampling) steps
 from VDD to VSS on the p side when the conversion starts. It shifts every code by three quarters, so the code is
@@ -56,7 +56,7 @@ Comparator and loop
 -------------------
 
 The comparator is a StrongARM latch with an LVT NMOS input pair (16/0.15 um, about 100 fF on each integration
-node for an input noise near 0.17 mV rms). TOPN is its positive input, because a trial that is too large raises
+node, for an input noise near 0.17 mV rms by hand estimate; the .noise bench is not built yet). TOPN is its positive input, because a trial that is too large raises
 TOPP. A latch holds the decision DEC until the next decision, and RDY rises only once DEC agrees with the side
 that won, so DEC is valid before and long after every RDY edge. The loop delay cell makes the comparator clock
 GO from RDY and the logic's CMP_EN: GO falls within 0.2 ns of RDY rising, and rises again 5.9 ns (slow) to
