@@ -55,13 +55,14 @@ and D1 - D2 steps by one code rather than two, with at most half a code of quant
 Comparator and loop
 -------------------
 
-The comparator is a StrongARM latch with an LVT NMOS input pair (16/0.15 um, about 100 fF on each integration
-node, for an input noise near 0.17 mV rms by hand estimate; the .noise bench is not built yet). TOPN is its positive input, because a trial that is too large raises
-TOPP. A latch holds the decision DEC until the next decision, and RDY rises only once DEC agrees with the side
-that won, so DEC is valid before and long after every RDY edge. The loop delay cell makes the comparator clock
-GO from RDY and the logic's CMP_EN: GO falls within 0.2 ns of RDY rising, and rises again 5.9 ns (slow) to
-2.2 ns (fast) after RDY falls, while the logic moves the DAC and the DAC settles. Its delay is a weak PMOS stack
-charging 56 units of the DAC's own capacitor, so it follows the DAC drivers over the corners.
+The comparator is a StrongARM latch with an LVT NMOS input pair (16/0.15 um, about 100 fF on each integration node,
+for an input noise near 0.17 mV rms by hand estimate; the .noise bench is not built yet). TOPN is its positive
+input, because a trial that is too large raises TOPP. A latch holds the decision DEC until the next decision, and
+RDY rises only once DEC agrees with the side that won, so DEC is valid before and long after every RDY edge. The
+loop delay cell makes the comparator clock GO from RDY and the logic's CMP_EN: GO falls within 0.2 ns of RDY
+rising, and rises again 5.9 ns (slow) to 2.2 ns (fast) after RDY falls, while the logic moves the DAC and the DAC
+settles. Its delay is a weak PMOS stack charging 56 units of the DAC's own capacitor, so it follows the DAC drivers
+over the corners.
 
 Logic
 -----
