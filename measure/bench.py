@@ -27,10 +27,15 @@ def report(figures, stream=sys.stdout):
             print(f"{name} = {item:.6g}", file=stream)
 
 
+def figures(path, columns, analyse):
+    """Read the record at path and analyse it at the supply that it recorded."""
+    data = read_wrdata(path, ("time",) + columns)
+    return analyse(data, float(np.median(data["vdd"])))
+
+
 def main(name, record, columns, analyse):
     """Read SIGNOFF_DIR/record and print the figures; any fault in the record ends the run with an error."""
     try:
-        data = read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), record), ("time",) + columns)
-        report(analyse(data, float(np.median(data["vdd"]))))
+        report(figures(os.path.join(os.environ.get("SIGNOFF_DIR", "."), record), columns, analyse))
     except MeasureError as error:
         sys.exit(f"{name}: {error}")

@@ -7,9 +7,9 @@ import os
 import subprocess
 import sys
 
-from measure import conversion
+from measure import bench, conversion
 from measure.deck import inline
-from measure.waveform import MeasureError, read_wrdata
+from measure.waveform import MeasureError
 
 TEMPERATURES = (0, 25, 50, 75, 100)
 REFERENCE = 50
@@ -41,8 +41,7 @@ def run_temperature(folder, header, netlist, body, temperature):
                                 env=dict(os.environ, OMP_NUM_THREADS="1")).returncode
     if status != 0:
         raise MeasureError(f"ngspice failed at {temperature} C (exit {status}); see {run_folder}/run.log")
-    data = read_wrdata(os.path.join(run_folder, "conversion.dat"), ("time",) + conversion.COLUMNS)
-    return conversion.analyse(data, float(data["vdd"][0]))
+    return bench.figures(os.path.join(run_folder, "conversion.dat"), conversion.COLUMNS, conversion.analyse)
 
 
 def main():
