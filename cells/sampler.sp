@@ -7,8 +7,8 @@
 * top plate switches on one gate net, so their charge injection is common mode
 * hvt so that the open switches do not drain the held tops when hot
 * 80 um: 62 ohm at ss, 1.62 v, a 1.2 ns time constant on 20 pF
-xtopp TOPP topg VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtopn TOPN topg VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtopp TOPP topg VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtopn TOPN topg VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * top gate drive, input minimum, then a taper of about 4 into 0.3 pF
 xt1n top1 SAMP_TOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -17,7 +17,6 @@ xt2n top2 top1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xt2p top2 top1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt3n topg top2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt3p topg top2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cwtopg topg VSS 30f
 
 * bottom gate bus, input minimum, then a taper of about 4 into about 1 pF of local gates and wire
 xb1n samp1 SAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -26,7 +25,6 @@ xb2n samp2 samp1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 
 xb2p samp2 samp1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xb3n sb samp2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xb3p sb samp2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
-cwsb sb VSS 100f
 
 * bottom gates, width in proportion to capacitance down to the minimum
 * worst case ss, 1.62 v, 0 c, at cap high:
@@ -70,10 +68,6 @@ xnb1 AN NB1 sb VDD VSS sampler_gate wn=0.42 wp=0.42
 xnb0 AN NB0 sb VDD VSS sampler_gate wn=0.42 wp=0.42
 xnl AN NL sb VDD VSS sampler_gate wn=0.42 wp=0.42
 
-* input buses along the gate row
-cwap AP VSS 30f
-cwan AN VSS 30f
-
 .ends sampler
 
 * one bottom-plate transmission gate with its own complementary drive
@@ -85,7 +79,7 @@ xin ng SB VSS VSS sky130_fd_pr__nfet_01v8 w={wi} l=0.15 ad={0.29*wi} as={0.29*wi
 xip ng SB VDD VDD sky130_fd_pr__pfet_01v8 w={2*wi} l=0.18 ad={0.58*wi} as={0.58*wi} pd={2*(2*wi+0.29)} ps={2*(2*wi+0.29)}
 xtn SB VDD pg VSS sky130_fd_pr__nfet_01v8 w={wt} l=0.15 ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
 xtp SB VSS pg VDD sky130_fd_pr__pfet_01v8 w={wt} l=0.18 ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
-xsn A ng B VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 m={mn} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xsn A ng B VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 m={mn} mult={mn} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 * the lvt pmos has no model below l = 0.35
-xsp A pg B VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 m={mp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xsp A pg B VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 m={mp} mult={mp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends sampler_gate
