@@ -1,9 +1,12 @@
 PYTHON ?= python3
 YOSYS ?= yosys
 
-.PHONY: all rtl setup measure test clean
+.PHONY: all rtl layout setup measure test clean
 
-all: rtl
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS = comparator sampler
+
+all: rtl layout
 
 rtl: build/rtl/rutherm_cosim build/rtl/registers.json
 
@@ -17,6 +20,14 @@ build/rtl/registers.json: rtl/rutherm_ctrl.sv measure/logic.py
 	cd build/rtl && TMPDIR=/tmp $(YOSYS) -q -p "read_slang ../../rtl/rutherm_ctrl.sv; synth -top rutherm_ctrl; \
 	  tee -q -o flops.txt select -count t:\$$_*DFF*; tee -q -a flops.txt select -count w:rdy %co:+[C] t:\$$_*DFF* %i"
 	$(PYTHON) -m measure.logic build/rtl/flops.txt > $@.tmp && mv $@.tmp $@
+
+# each script writes its cell's GDS into the folder it runs in
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
+	test -s $@
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
