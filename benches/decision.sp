@@ -1,6 +1,8 @@
 comparator decision time with dac loads and the loop clock
 
-.param vcm=1.0 vod=1m
+.param vod=1m
+* the top plates sit at 0.5645 VDD during the conversion (DAC block runs)
+.param vcm={0.5645*vdd}
 
 vdd vdd 0 {vdd}
 vss vss 0 0

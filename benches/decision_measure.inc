@@ -21,6 +21,16 @@ meas tran rdy_edge_plus when v(rdy)=half rise=1 td=11n
 meas tran dec_edge_minus when v(dec)=half fall=1 td=22n
 meas tran rdy_edge_minus when v(rdy)=half rise=1 td=22n
 
+* ready pulse width and edge, as the SAR flip-flops see them
+let rdy_fall_plus = -1
+let rdy_fall_minus = -1
+let rdy_rise_plus = -1
+let rdy_rise_minus = -1
+meas tran rdy_fall_plus when v(rdy)=half fall=1 td=11n
+meas tran rdy_fall_minus when v(rdy)=half fall=1 td=22n
+meas tran rdy_rise_plus trig v(rdy) val=0.2*vsup rise=1 td=11n targ v(rdy) val=0.8*vsup rise=1 td=11n
+meas tran rdy_rise_minus trig v(rdy) val=0.2*vsup rise=1 td=22n targ v(rdy) val=0.8*vsup rise=1 td=22n
+
 * a missing edge reads as a failed decision
 let first = 999
 let second = 999
@@ -38,6 +48,22 @@ end
 if (dec_edge_minus gt 0) and (rdy_edge_minus gt 0)
   let margin_minus = (rdy_edge_minus-dec_edge_minus)*1e9
 end
+let width_plus = -999
+let width_minus = -999
+if (rdy_edge_plus gt 0) and (rdy_fall_plus gt rdy_edge_plus)
+  let width_plus = (rdy_fall_plus-rdy_edge_plus)*1e9
+end
+if (rdy_edge_minus gt 0) and (rdy_fall_minus gt rdy_edge_minus)
+  let width_minus = (rdy_fall_minus-rdy_edge_minus)*1e9
+end
+let edge_plus = 999
+let edge_minus = 999
+if rdy_rise_plus gt 0
+  let edge_plus = rdy_rise_plus*1e9
+end
+if rdy_rise_minus gt 0
+  let edge_minus = rdy_rise_minus*1e9
+end
 let ok = 0
 if (dec_plus gt 0.9*vsup) and (dec_minus gt -0.5) and (dec_minus lt 0.1*vsup)
   let ok = 1
@@ -47,4 +73,8 @@ echo t_decision_ns = $&second
 echo dec_ok = $&ok
 echo dec_margin_ns = $&margin_plus
 echo dec_margin_ns = $&margin_minus
+echo rdy_width_ns = $&width_plus
+echo rdy_width_ns = $&width_minus
+echo rdy_rise_ns = $&edge_plus
+echo rdy_rise_ns = $&edge_minus
 .endc

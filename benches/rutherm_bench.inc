@@ -23,7 +23,7 @@ rton0 TON0 0 10k
 
 xcore VDD VDDB 0 SNS SNSB VINP VINN
 + ENDA_HI ENDB_HI MUX_TEST MUX_SWAP SAMP_TOP SAMP CONV CMP_EN
-+ DAC_U1 DAC_U2 DAC_U3 DAC_U4 DAC_U5 DAC_U6 DAC_U7 DAC_B5 DAC_B4 DAC_B3 DAC_B2 DAC_B1 DAC_B0 DAC_LSB
++ DAC_U1 DAC_U2 DAC_U3 DAC_U4 DAC_U5 DAC_U6 DAC_U7 DAC_B5 DAC_B4 DAC_B3 DAC_B2 DAC_B1 DAC_B0 DAC_LSB DAC_HALF
 + RDY DEC rutherm_core
 
 * sensor: 10 kOhm at 50 C, 0.17 %/C, behind its pads

@@ -4,7 +4,7 @@
 
 .subckt cdac TOPP TOPN PS PU1 PU2 PU3 PU4 PU5 PU6 PU7 PB5 PB4 PB3 PB2 PB1 PB0 PL
 + NS NU1 NU2 NU3 NU4 NU5 NU6 NU7 NB5 NB4 NB3 NB2 NB1 NB0 NL
-+ DAC_U1 DAC_U2 DAC_U3 DAC_U4 DAC_U5 DAC_U6 DAC_U7 DAC_B5 DAC_B4 DAC_B3 DAC_B2 DAC_B1 DAC_B0 DAC_LSB
++ DAC_U1 DAC_U2 DAC_U3 DAC_U4 DAC_U5 DAC_U6 DAC_U7 DAC_B5 DAC_B4 DAC_B3 DAC_B2 DAC_B1 DAC_B0 DAC_LSB DAC_HALF
 + CONV SAMP VDD VSS
 
 * enable buffers
@@ -72,16 +72,16 @@ xcnl TOPN NL sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
 xdlsb DAC_LSB PL conv_p conv_b VDD VSS cdac_single wn=0.42 wp=0.42
 xdnl NL conv_p VSS cdac_pulldown wn=0.42
 
-* quarter-code offset: 1 unit in series with 3 units is 0.75 unit, stepped down on the p side when CONV rises,
-* so every code moves up by 0.75 and D1 - D2 steps by one code instead of two
-* the middle node is reset to VDD through the sampling phase and floats during the conversion
-xcpo_top TOPP po_mid sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
-xcpo_bot po_mid po_drive sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=3 mult=3
-xinv_po conv_p po_drive VDD VSS cdac_inv wn=0.42 wp=0.84
-xrpo po_mid samp_b VDD cdac_reset
-xcno_top TOPN no_mid sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
-xcno_bot no_mid VDD sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=3 mult=3
-xrno no_mid samp_b VDD cdac_reset
+* half unit: two units in series on the p side, stepped by the eleventh decision
+* the middle node joins the two top plates, so it carries no bottom-plate parasitic; it is held at VDD while
+* sampling and floats during the conversion
+xcph_top ph_mid TOPP sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
+xcph_bot ph_mid PH sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
+xdhalf DAC_HALF PH VDD VSS cdac_buffer
+xrph ph_mid samp_b VDD cdac_reset
+xcnh_top nh_mid TOPN sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
+xcnh_bot nh_mid VSS sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
+xrnh nh_mid samp_b VDD cdac_reset
 
 * wire loads: top plates across the array, and each bottom net (0.14 fF per unit of metal 3 over substrate plus routing)
 cw_topp TOPP VSS 50f
@@ -116,8 +116,9 @@ cw_pb0 PB0 VSS 5f
 cw_nb0 NB0 VSS 5f
 cw_pl PL VSS 5f
 cw_nl NL VSS 5f
-cw_po_mid po_mid VSS 1f
-cw_no_mid no_mid VSS 1f
+cw_ph PH VSS 5f
+cw_ph_mid ph_mid VSS 0.3f
+cw_nh_mid nh_mid VSS 0.3f
 .ends cdac
 
 * both sides of one segment: p bottom at VDD and n bottom at VSS for D = 1, the reverse for D = 0, floating
@@ -151,6 +152,11 @@ xmn BOT EN VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*w
 .subckt cdac_reset NODE EN_B VDD
 xmp NODE EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends cdac_reset
+
+.subckt cdac_buffer A Y VDD VSS
+xinv_a A y_n VDD VSS cdac_inv wn=0.42 wp=0.84
+xinv_b y_n Y VDD VSS cdac_inv wn=0.42 wp=0.84
+.ends cdac_buffer
 
 .subckt cdac_inv A Y VDD VSS wn=0.42 wp=0.84
 xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}

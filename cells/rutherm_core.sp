@@ -2,7 +2,7 @@
 
 .subckt rutherm_core VDD VDDB VSS SNS SNSB VINP VINN
 + ENDA_HI ENDB_HI MUX_TEST MUX_SWAP SAMP_TOP SAMP CONV CMP_EN
-+ DAC_U1 DAC_U2 DAC_U3 DAC_U4 DAC_U5 DAC_U6 DAC_U7 DAC_B5 DAC_B4 DAC_B3 DAC_B2 DAC_B1 DAC_B0 DAC_LSB
++ DAC_U1 DAC_U2 DAC_U3 DAC_U4 DAC_U5 DAC_U6 DAC_U7 DAC_B5 DAC_B4 DAC_B3 DAC_B2 DAC_B1 DAC_B0 DAC_LSB DAC_HALF
 + RDY DEC
 
 xbridge ENDA_HI ENDB_HI SNS SNSB VN VDD VDDB VSS bridge
@@ -15,7 +15,7 @@ xsampler AP AN TOPP TOPN SAMP_TOP SAMP
 
 xcdac TOPP TOPN PS PU1 PU2 PU3 PU4 PU5 PU6 PU7 PB5 PB4 PB3 PB2 PB1 PB0 PL
 + NS NU1 NU2 NU3 NU4 NU5 NU6 NU7 NB5 NB4 NB3 NB2 NB1 NB0 NL
-+ DAC_U1 DAC_U2 DAC_U3 DAC_U4 DAC_U5 DAC_U6 DAC_U7 DAC_B5 DAC_B4 DAC_B3 DAC_B2 DAC_B1 DAC_B0 DAC_LSB
++ DAC_U1 DAC_U2 DAC_U3 DAC_U4 DAC_U5 DAC_U6 DAC_U7 DAC_B5 DAC_B4 DAC_B3 DAC_B2 DAC_B1 DAC_B0 DAC_LSB DAC_HALF
 + CONV SAMP VDD VSS cdac
 
 * a rising top plate on the p side means the trial is too large, so TOPN is the comparator's positive input

@@ -5,8 +5,9 @@ top node is then fixed, and for a later set of bottom voltages Vb the top plate 
 
     V_top = (sum C_i (VDD - V_sampled,i) + C_par VDD + sum C_i Vb_i) / (sum C_i + C_par)
 
-A trial is kept when V_top,n > V_top,p. The offset capacitor (one unit in series with three) has no sampled
-signal: its driven end steps from VDD to VSS on the p side when the conversion starts.
+A trial is kept when V_top,n + offset > V_top,p. The half unit is two units in series whose middle node is held at
+VDD while sampling; it holds no sampled signal, and its driven end steps from VSS to VDD on the p side when it is
+tried. With a parasitic C_m on the middle node it couples C_u^2 / (2 C_u + C_m) to the top plate.
 """
 import math
 import os
@@ -19,49 +20,65 @@ MIM = re.compile(r"^x\S+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\b.*\bm=(\d
 
 
 def read_units(path=os.path.join(ROOT, "cells", "cdac.sp")):
-    """Units on each bottom node of each side, and the offset capacitor of each side, in units."""
+    """Units on each bottom node of each side, and the series branches (two counts each) of each side."""
     branches = []
     with open(path) as handle:
         for line in handle:
             found = MIM.match(line.strip())
             if found:
                 branches.append((found.group(1), found.group(2), int(found.group(3))))
-    middles = {bottom for _, bottom, _ in branches} & {node for node, _, _ in branches}
     sides = {}
     for side in ("P", "N"):
         top = f"TOP{side}"
-        segments, offset = {}, 0.0
-        for node, bottom, units in branches:
-            if node != top:
+        segments, series = {}, {}
+        for first, second, units in branches:
+            if top not in (first, second):
                 continue
-            if bottom not in middles:
-                segments[bottom[1:].upper()] = units
+            other = second if first == top else first
+            below = [(a, b, n) for a, b, n in branches if other in (a, b) and top not in (a, b)]
+            if not below:
+                segments[other[1:].upper()] = units
                 continue
-            lower = [below for first, _, below in branches if first == bottom]
-            if len(lower) != 1:
-                raise ValueError(f"{path}: {bottom} is not a two-capacitor series branch")
-            offset += units * lower[0] / (units + lower[0])
-        sides[side] = {"segments": segments, "offset": offset}
+            if len(below) != 1:
+                raise ValueError(f"{path}: {other} is not a two-capacitor series branch")
+            a, b, lower = below[0]
+            driven = b if a == other else a
+            series[driven.upper()] = (units, lower)
+        sides[side] = {"segments": segments, "series": series}
     return sides
 
 
 class Converter:
-    def __init__(self, units=None, unit_f=3.92e-15):
+    def __init__(self, units=None, unit_f=3.92e-15, middle_f=0.0):
         self.units = units or read_units()
         self.unit_f = unit_f
+        self.middle_f = middle_f
 
-    def top_voltage(self, side, sampled, bottoms, offset_low, vdd, parasitic_f):
+    def series_coupling(self, upper, lower):
+        """Load on the top plate and coupling from the driven end, both in farads, of one series branch."""
+        c1, c2, cm = upper * self.unit_f, lower * self.unit_f, self.middle_f
+        return c1 * (c2 + cm) / (c1 + c2 + cm), c1 * c2 / (c1 + c2 + cm)
+
+    def top_voltage(self, side, sampled, bottoms, series_levels, vdd, parasitic_f):
+        """Top plate with every segment at bottoms[name] and each series branch's driven end at its level.
+
+        The driven ends and the middle nodes sit at VSS and VDD while sampling.
+        """
         segments = self.units[side]["segments"]
         unit = self.unit_f
-        total = unit * (sum(segments.values()) + self.units[side]["offset"]) + parasitic_f
+        total = unit * sum(segments.values()) + parasitic_f
         charge = unit * sum(units * (vdd - sampled) for units in segments.values()) + parasitic_f * vdd
         drive = unit * sum(segments[name] * bottoms.get(name, 0.0) for name in segments)
-        drive += unit * self.units[side]["offset"] * (0.0 if offset_low else vdd)
+        for name, (upper, lower) in self.units[side]["series"].items():
+            load, coupling = self.series_coupling(upper, lower)
+            total += load
+            charge += load * vdd
+            drive += coupling * series_levels.get(name, 0.0)
         return (charge + drive) / total
 
     def convert(self, ap, an, vdd, parasitic_p_f=0.0, parasitic_n_f=0.0, comparator_offset=0.0):
-        """Code of one conversion, following the SAR sequence of the logic."""
-        thermometer, binary, lsb = 4, [0] * 6, 0
+        """Ten-bit code and half-code bit of one conversion, following the SAR sequence of the logic."""
+        thermometer, binary, lsb, half = 4, [0] * 6, 0, 0
         bits = []
 
         def decide():
@@ -69,8 +86,8 @@ class Converter:
             high_p.update({name: vdd * bit for name, bit in zip(BINARY, binary)})
             high_n = {name: vdd - level for name, level in high_p.items()}
             high_p["L"] = vdd * lsb
-            top_p = self.top_voltage("P", ap, high_p, True, vdd, parasitic_p_f)
-            top_n = self.top_voltage("N", an, high_n, False, vdd, parasitic_n_f)
+            top_p = self.top_voltage("P", ap, high_p, {"PH": vdd * half}, vdd, parasitic_p_f)
+            top_n = self.top_voltage("N", an, high_n, {}, vdd, parasitic_n_f)
             return int(top_n - top_p + comparator_offset > 0)
 
         for weight in (4, 2, 1):
@@ -83,10 +100,14 @@ class Converter:
             binary[index] = keep
             bits.append(keep)
         lsb = 1
-        bits.append(decide())
-        return int("".join(map(str, bits)), 2)
+        lsb = decide()
+        bits.append(lsb)
+        half = 1
+        half = decide()
+        return int("".join(map(str, bits)), 2), half
 
 
-def ideal_code(ap, an, vdd, offset=0.75):
-    """D = floor(511 + offset + 4096 (AP - AN)/VDD), clipped to ten bits."""
-    return min(1023, max(0, math.floor(511 + offset + 4096 * (ap - an) / vdd)))
+def ideal_code(ap, an, vdd):
+    """Ten-bit code and half-code bit of an ideal converter: 2 D + h = floor(1022 + 8192 (AP - AN)/VDD)."""
+    doubled = min(2047, max(0, math.floor(1022 + 8192 * (ap - an) / vdd)))
+    return doubled // 2, doubled % 2

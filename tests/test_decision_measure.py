@@ -32,7 +32,7 @@ def run(tmp_path, clk, rdy, dec):
     (tmp_path / "run.sp").write_text(deck)
     log = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
     figures = {}
-    for name, value in re.findall(r"^(t_decision_ns|dec_ok|dec_margin_ns) = (\S+)$", log, re.MULTILINE):
+    for name, value in re.findall(r"^(t_decision_ns|dec_ok|dec_margin_ns|rdy_width_ns|rdy_rise_ns) = (\S+)$", log, re.MULTILINE):
         figures.setdefault(name, []).append(float(value))
     return figures
 
@@ -57,6 +57,12 @@ def test_known_decision_times_and_margins(tmp_path):
     assert figures["dec_ok"] == [1.0]
 
 
+def test_known_ready_widths_and_edges(tmp_path):
+    figures = run(tmp_path, CLK, rdy_after(2.0, 2.5), dec_before(12.8, 24.2))
+    assert figures["rdy_width_ns"] == pytest.approx([2.15, 1.65], abs=0.01)
+    assert figures["rdy_rise_ns"] == pytest.approx([0.06, 0.06], abs=0.005)
+
+
 def test_late_dec_gives_a_negative_margin(tmp_path):
     figures = run(tmp_path, CLK, rdy_after(2.0, 2.5), dec_before(13.2, 24.7))
     assert figures["dec_margin_ns"] == pytest.approx([-0.2, -0.2], abs=0.01)
@@ -72,3 +78,4 @@ def test_missing_ready_reads_as_no_decision(tmp_path):
     figures = run(tmp_path, CLK, [(1.0, 0)], dec_before(12.8, 24.2))
     assert figures["t_decision_ns"] == [999.0, 999.0]
     assert figures["dec_ok"] == [0.0]
+    assert figures["rdy_width_ns"] == [-999.0, -999.0]
