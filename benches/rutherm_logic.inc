@@ -9,17 +9,20 @@ alogic_in [CLK RST_N START TEST TON3 TON2 TON1 TON0 RDY DEC]
 * clock the SAR register twice on one RDY
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 
+* outputs in the order of the wrapper's ports, ctl, res and diff, each from its top bit
 actrl [l_clk l_rst_n l_start l_test l_ton3 l_ton2 l_ton1 l_ton0 l_rdy l_dec]
-+ [l_enda_hi l_endb_hi l_mux_test l_mux_swap l_samp_top l_samp l_conv l_cmp_en
-+  l_u7 l_u6 l_u5 l_u4 l_u3 l_u2 l_u1 l_b5 l_b4 l_b3 l_b2 l_b1 l_b0 l_lsb
-+  l_done l_x10 l_x9 l_x8 l_x7 l_x6 l_x5 l_x4 l_x3 l_x2 l_x1 l_x0
-+  l_e9 l_e8 l_e7 l_e6 l_e5 l_e4 l_e3 l_e2 l_e1 l_e0 l_c9 l_c8 l_c7 l_c6 l_c5 l_c4 l_c3 l_c2 l_c1 l_c0] rutherm_ctrl
++ [l_enda_hi l_endb_hi l_mux_test l_mux_swap l_samp_top l_samp l_conv l_cmp_en l_u7 l_u6 l_u5 l_u4 l_u3 l_u2
++  l_u1 l_b5 l_b4 l_b3 l_b2 l_b1 l_b0 l_lsb l_half
++  l_done l_err l_d2_9 l_d2_8 l_d2_7 l_d2_6 l_d2_5 l_d2_4 l_d2_3 l_d2_2 l_d2_1 l_d2_0 l_d1_9 l_d1_8 l_d1_7
++  l_d1_6 l_d1_5 l_d1_4 l_d1_3 l_d1_2 l_d1_1 l_d1_0
++  l_diff_11 l_diff_10 l_diff_9 l_diff_8 l_diff_7 l_diff_6 l_diff_5 l_diff_4 l_diff_3 l_diff_2 l_diff_1
++  l_diff_0] rutherm_ctrl
 .model rutherm_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rutherm_cosim"] delay={tlogic}
 
-alogic_out [l_enda_hi l_endb_hi l_mux_test l_mux_swap l_samp_top l_samp l_conv l_cmp_en
-+  l_u7 l_u6 l_u5 l_u4 l_u3 l_u2 l_u1 l_b5 l_b4 l_b3 l_b2 l_b1 l_b0 l_lsb]
-+ [o_enda_hi o_endb_hi o_mux_test o_mux_swap o_samp_top o_samp o_conv o_cmp_en
-+  o_u7 o_u6 o_u5 o_u4 o_u3 o_u2 o_u1 o_b5 o_b4 o_b3 o_b2 o_b1 o_b0 o_lsb] logic_out
+alogic_out [l_enda_hi l_endb_hi l_mux_test l_mux_swap l_samp_top l_samp l_conv l_cmp_en l_u7 l_u6 l_u5 l_u4
++  l_u3 l_u2 l_u1 l_b5 l_b4 l_b3 l_b2 l_b1 l_b0 l_lsb l_half]
++ [o_enda_hi o_endb_hi o_mux_test o_mux_swap o_samp_top o_samp o_conv o_cmp_en o_u7 o_u6 o_u5 o_u4 o_u3 o_u2
++  o_u1 o_b5 o_b4 o_b3 o_b2 o_b1 o_b0 o_lsb o_half] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 * output resistance of the driving cells
@@ -45,20 +48,25 @@ r_b2 o_b2 DAC_B2 1k
 r_b1 o_b1 DAC_B1 1k
 r_b0 o_b0 DAC_B0 1k
 r_lsb o_lsb DAC_LSB 1k
+r_half o_half DAC_HALF 1k
 
 * input pins of the logic
 c_rdy_pin RDY 0 2f
 c_dec_pin DEC 0 2f
 
-* results as numbers, for the measurement (1 V a bit)
-aresult [l_done l_x10 l_x9 l_x8 l_x7 l_x6 l_x5 l_x4 l_x3 l_x2 l_x1 l_x0
-+  l_e9 l_e8 l_e7 l_e6 l_e5 l_e4 l_e3 l_e2 l_e1 l_e0 l_c9 l_c8 l_c7 l_c6 l_c5 l_c4 l_c3 l_c2 l_c1 l_c0]
-+ [done_bit x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0 e9 e8 e7 e6 e5 e4 e3 e2 e1 e0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] result_bit
+* results as numbers, for the measurement (1 V a unit, DIFF in half codes)
+aresult [l_done l_err l_d2_9 l_d2_8 l_d2_7 l_d2_6 l_d2_5 l_d2_4 l_d2_3 l_d2_2 l_d2_1 l_d2_0 l_d1_9 l_d1_8
++  l_d1_7 l_d1_6 l_d1_5 l_d1_4 l_d1_3 l_d1_2 l_d1_1 l_d1_0 l_diff_11 l_diff_10 l_diff_9 l_diff_8 l_diff_7
++  l_diff_6 l_diff_5 l_diff_4 l_diff_3 l_diff_2 l_diff_1 l_diff_0]
++ [done_bit err_bit d2_9 d2_8 d2_7 d2_6 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0 d1_9 d1_8 d1_7 d1_6 d1_5 d1_4 d1_3 d1_2
++  d1_1 d1_0 diff_11 diff_10 diff_9 diff_8 diff_7 diff_6 diff_5 diff_4 diff_3 diff_2 diff_1 diff_0] result_bit
 .model result_bit dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p
-bcode1 code1 0 v = 512*v(c9)+256*v(c8)+128*v(c7)+64*v(c6)+32*v(c5)+16*v(c4)+8*v(c3)+4*v(c2)+2*v(c1)+v(c0)
-bcode2 code2 0 v = 512*v(e9)+256*v(e8)+128*v(e7)+64*v(e6)+32*v(e5)+16*v(e4)+8*v(e3)+4*v(e2)+2*v(e1)+v(e0)
-bcodediff codediff 0 v = -1024*v(x10)+512*v(x9)+256*v(x8)+128*v(x7)+64*v(x6)+32*v(x5)+16*v(x4)+8*v(x3)
-+ +4*v(x2)+2*v(x1)+v(x0)
+bd1_code d1_code 0 v = 512*v(d1_9)+256*v(d1_8)+128*v(d1_7)+64*v(d1_6)+32*v(d1_5)+16*v(d1_4)+8*v(d1_3)
++ +4*v(d1_2)+2*v(d1_1)+v(d1_0)
+bd2_code d2_code 0 v = 512*v(d2_9)+256*v(d2_8)+128*v(d2_7)+64*v(d2_6)+32*v(d2_5)+16*v(d2_4)+8*v(d2_3)
++ +4*v(d2_2)+2*v(d2_1)+v(d2_0)
+bdiff_code diff_code 0 v = -2048*v(diff_11)+1024*v(diff_10)+512*v(diff_9)+256*v(diff_8)+128*v(diff_7)
++ +64*v(diff_6)+32*v(diff_5)+16*v(diff_4)+8*v(diff_3)+4*v(diff_2)+2*v(diff_1)+v(diff_0)
 
 * decisions counted through a toggle, since a RDY pulse is shorter than the record's step
 aconst_high [VDD] [l_high] logic_in

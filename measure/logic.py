@@ -18,8 +18,8 @@ REGISTER_LEAKAGE_NW = 0.01165
 LIBERTY_VDD = 1.8
 OVERHEAD = 2.0
 
-# d1, d2 and diff load once each per measurement, so their clock is gated the rest of the time
-OUTPUT_REGISTERS = 31
+# d1 with its half-code bit, d2 and diff load once each per measurement, so their clock is gated the rest of the time
+OUTPUT_REGISTERS = 10 + 1 + 10 + 12
 
 REGISTERS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "rtl",
                          "registers.json")
@@ -32,7 +32,8 @@ def register_counts(path=REGISTERS):
         if not isinstance(counts.get(key), int) or counts[key] <= 0:
             raise ValueError(f"{path}: no register count for {key}")
     if counts["sequencer"] < OUTPUT_REGISTERS:
-        raise ValueError(f"{path}: {counts['sequencer']} sequencer registers cannot hold the 31 output bits")
+        raise ValueError(f"{path}: {counts['sequencer']} sequencer registers cannot hold the "
+                         f"{OUTPUT_REGISTERS} output bits")
     return counts
 
 

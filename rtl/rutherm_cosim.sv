@@ -1,21 +1,21 @@
 `timescale 1ns/1ps
 
 // d_cosim keeps one 32-bit word per port, so the logic is reached through
-// one input vector and two output vectors of at most 32 bits
+// one input vector and three output vectors of at most 32 bits
 module rutherm_cosim (
     input  logic [9:0]  in_bus,
-    output logic [21:0] ctl,
-    output logic [31:0] res
+    output logic [22:0] ctl,
+    output logic [21:0] res,
+    output logic [11:0] diff
 );
 
   logic        enda_hi, endb_hi, mux_test, mux_swap;
   logic        samp_top, samp, conv, cmp_en;
   logic [6:0]  dac_u;
   logic [5:0]  dac_b;
-  logic        dac_lsb;
+  logic        dac_lsb, dac_half;
   logic [9:0]  d1, d2;
-  logic [10:0] diff;
-  logic        done;
+  logic        done, err;
 
   rutherm_ctrl ctrl (
       .clk     (in_bus[9]),
@@ -36,13 +36,15 @@ module rutherm_cosim (
       .dac_u   (dac_u),
       .dac_b   (dac_b),
       .dac_lsb (dac_lsb),
+      .dac_half(dac_half),
       .d1      (d1),
       .d2      (d2),
       .diff    (diff),
-      .done    (done)
+      .done    (done),
+      .err     (err)
   );
 
-  assign ctl = {enda_hi, endb_hi, mux_test, mux_swap, samp_top, samp, conv, cmp_en, dac_u, dac_b, dac_lsb};
-  assign res = {done, diff, d2, d1};
+  assign ctl = {enda_hi, endb_hi, mux_test, mux_swap, samp_top, samp, conv, cmp_en, dac_u, dac_b, dac_lsb, dac_half};
+  assign res = {done, err, d2, d1};
 
 endmodule

@@ -19,17 +19,21 @@ module rutherm_ctrl (
     output logic [6:0]  dac_u,
     output logic [5:0]  dac_b,
     output logic        dac_lsb,
+    output logic        dac_half,
     output logic [9:0]  d1,
     output logic [9:0]  d2,
-    output logic [10:0] diff,
-    output logic        done
+    output logic [11:0] diff,
+    output logic        done,
+    output logic        err
 );
 
   localparam logic [4:0] TRACK_BASE = 5'd20;
   localparam logic [4:0] WATCHDOG = 5'd6;
+  localparam logic [6:0] UNARY_START = 7'b0001111;
 
   typedef enum logic [2:0] {
     IDLE,
+    LOAD,
     TRACK,
     SAMPLE,
     CONVERT,
@@ -42,12 +46,16 @@ module rutherm_ctrl (
   logic [4:0] count, count_next;
   logic       polarity, polarity_next;
   logic       test_next;
-  logic [3:0] trim, trim_next;
   logic       bridge_next;
   logic       request_seen;
   logic       conversion_seen;
-  logic [4:0] track_first, track_again;
-  logic       acknowledge;
+  logic       taken;
+  logic       watchdog_fired;
+  logic [4:0] settings;
+  logic       settings_test;
+  logic [4:0] track_count;
+  logic       busy;
+  logic       timed_out;
   logic       loop_request;
   logic       loop_armed;
   logic       samp_late;
@@ -59,13 +67,13 @@ module rutherm_ctrl (
 
   logic       sar_done;
   logic [1:0] sar_done_sync;
-  logic [3:0] step;
-  logic [2:0] unary;
-  logic [6:0] trial_u;
-  logic [5:0] trial_b;
-  logic       trial_lsb;
-  logic [5:0] pending;
-  logic [9:0] code;
+  logic [3:0]  step;
+  logic [2:0]  unary;
+  logic [6:0]  trial_u_stored;
+  logic [7:0]  trial_fine;
+  logic [7:0]  pending;
+  logic [10:0] code;
+  logic        d1_half;
 
   function automatic logic [6:0] thermometer(input logic [2:0] level);
     for (int i = 0; i < 7; i++)
@@ -73,7 +81,9 @@ module rutherm_ctrl (
   endfunction
 
   // start request, caught with CLK stopped
-  assign request_clear_n = rst_n & ~acknowledge;
+  // the request is held clear from the moment it is taken until DONE rises, so that
+  // a START during a measurement neither starts another nor clears the coming DONE
+  assign request_clear_n = rst_n & ~busy;
 
   always_ff @(posedge start or negedge request_clear_n)
     if (!request_clear_n)
@@ -96,23 +106,25 @@ module rutherm_ctrl (
   // sequencer
   assign request_seen    = request_sync[1];
   assign conversion_seen = sar_done_sync[1];
-  assign track_first     = TRACK_BASE + {ton[3], ton};
-  assign track_again     = TRACK_BASE + {trim[3], trim};
+  assign taken           = state == IDLE && request_seen;
+  assign watchdog_fired  = state == CONVERT && !conversion_seen && count == WATCHDOG - 5'd1;
+  assign settings_test   = settings[4];
+  assign track_count     = TRACK_BASE + {settings[3], settings[3:0]};
 
   always_comb begin
     state_next    = state;
     count_next    = count;
     polarity_next = polarity;
     test_next     = mux_test;
-    trim_next     = trim;
     case (state)
       IDLE:
-        if (request_seen) begin
-          state_next = TRACK;
-          count_next = track_first;
-          test_next  = test;
-          trim_next  = ton;
-        end
+        if (request_seen)
+          state_next = LOAD;
+      LOAD: begin
+        state_next = TRACK;
+        count_next = track_count;
+        test_next  = settings_test;
+      end
       TRACK: begin
         count_next = count - 5'd1;
         if (count == 5'd0)
@@ -136,7 +148,7 @@ module rutherm_ctrl (
       end
       GAP: begin
         state_next = TRACK;
-        count_next = track_again;
+        count_next = track_count;
       end
       FINISH: begin
         state_next    = IDLE;
@@ -155,23 +167,36 @@ module rutherm_ctrl (
       count    <= 5'd0;
       polarity <= 1'b0;
       mux_test <= 1'b0;
-      trim     <= 4'd0;
     end else begin
       state    <= state_next;
       count    <= count_next;
       polarity <= polarity_next;
       mux_test <= test_next;
-      trim     <= trim_next;
     end
 
-  // the request is cleared when taken, and again before DONE so that the
-  // synchroniser is empty by the time CLK may stop
+  // TEST and TON are sampled once, into this register alone, so that no two flip-flops
+  // can take different values of an input that changes on the edge
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      acknowledge <= 1'b0;
-    else
-      acknowledge <= (state == IDLE && request_seen)
-                   || (state == CONVERT && state_next == COPY && polarity);
+      settings <= 5'd0;
+    else if (taken)
+      settings <= {test, ton};
+
+  // measurement flags
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      busy      <= 1'b0;
+      timed_out <= 1'b0;
+    end else begin
+      if (taken)
+        busy <= 1'b1;
+      else if (state == FINISH)
+        busy <= 1'b0;
+      if (taken)
+        timed_out <= 1'b0;
+      else if (watchdog_fired)
+        timed_out <= 1'b1;
+    end
 
   // analog controls, registered so that they never glitch
   always_ff @(posedge clk or negedge rst_n)
@@ -186,7 +211,7 @@ module rutherm_ctrl (
       enda_hi      <= bridge_next && !polarity_next;
       endb_hi      <= bridge_next && polarity_next;
       mux_swap     <= test_next && polarity_next;
-      samp_top     <= state_next == IDLE || state_next == TRACK;
+      samp_top     <= state_next == IDLE || state_next == LOAD || state_next == TRACK;
       conv         <= state_next == CONVERT || state_next == COPY;
       loop_request <= state_next == CONVERT;
     end
@@ -204,76 +229,82 @@ module rutherm_ctrl (
   assign samp   = samp_top | samp_late;
   assign cmp_en = loop_request & loop_armed & ~sar_done;
 
-  // done is cleared by the request itself, at the START edge
+  // done and err are cleared by the request itself, at the START edge
   assign done_clear_n = rst_n & ~request;
 
   always_ff @(posedge clk or negedge done_clear_n)
-    if (!done_clear_n)
+    if (!done_clear_n) begin
       done <= 1'b0;
-    else if (state == FINISH)
+      err  <= 1'b0;
+    end else if (state == FINISH) begin
       done <= 1'b1;
+      err  <= timed_out;
+    end
 
   // SAR register, clocked by RDY and held in reset while CONV is low
+  // the lower four unary bits start at 1 and are stored inverted, so that every RDY flip-flop
+  // resets to 0, because a set flip-flop needs a clock pulse more than twice as wide
+  // cmp_en gates the enable and not the clock, to keep one gate between register and DAC
+  // a decision that meets the watchdog edge can be taken in part, and err marks that conversion
   always_comb begin
-    pending = 6'b0;
-    if (step >= 4'd3 && step <= 4'd8)
-      pending = 6'b100000 >> (step - 4'd3);
+    pending = 8'b0;
+    if (step >= 4'd3 && step <= 4'd10)
+      pending = 8'b1000_0000 >> (step - 4'd3);
   end
 
   always_ff @(posedge rdy or negedge conv)
     if (!conv) begin
-      step      <= 4'd0;
-      unary     <= 3'b000;
-      trial_u   <= 7'b0001111;
-      trial_b   <= 6'b0;
-      trial_lsb <= 1'b0;
-      sar_done  <= 1'b0;
-    end else if (!sar_done) begin
+      step           <= 4'd0;
+      unary          <= 3'b000;
+      trial_u_stored <= 7'b0;
+      trial_fine     <= 8'b0;
+      sar_done       <= 1'b0;
+    end else if (cmp_en) begin
       step <= step + 4'd1;
       case (step)
         4'd0: begin
-          unary[2] <= dec;
-          trial_u  <= thermometer({dec, 2'b10});
+          unary[2]       <= dec;
+          trial_u_stored <= thermometer({dec, 2'b10}) ^ UNARY_START;
         end
         4'd1: begin
-          unary[1] <= dec;
-          trial_u  <= thermometer({unary[2], dec, 1'b1});
+          unary[1]       <= dec;
+          trial_u_stored <= thermometer({unary[2], dec, 1'b1}) ^ UNARY_START;
         end
         4'd2: begin
-          unary[0] <= dec;
-          trial_u  <= thermometer({unary[2:1], dec});
-          trial_b  <= 6'b100000;
-        end
-        4'd9: begin
-          trial_lsb <= dec;
-          sar_done  <= 1'b1;
+          unary[0]       <= dec;
+          trial_u_stored <= thermometer({unary[2:1], dec}) ^ UNARY_START;
+          trial_fine     <= 8'b1000_0000;
         end
         default: begin
-          trial_b <= (trial_b & ~pending) | (dec ? pending : 6'b0) | (pending >> 1);
-          if (step == 4'd8)
-            trial_lsb <= 1'b1;
+          trial_fine <= (trial_fine & ~pending) | (dec ? pending : 8'b0) | (pending >> 1);
+          if (step == 4'd10)
+            sar_done <= 1'b1;
         end
       endcase
     end
 
-  assign code = {unary, trial_b & ~pending, trial_lsb & sar_done};
+  // code and half-code bit, undecided bits at 0
+  assign code = {unary, trial_fine & ~pending};
 
-  assign dac_u   = conv ? trial_u : 7'b0;
-  assign dac_b   = conv ? trial_b : 6'b0;
-  assign dac_lsb = conv & trial_lsb;
+  // DAC drivers
+  assign dac_u    = {7{conv}} & (trial_u_stored ^ UNARY_START);
+  assign dac_b    = {6{conv}} & trial_fine[7:2];
+  assign dac_lsb  = conv & trial_fine[1];
+  assign dac_half = conv & trial_fine[0];
 
   // results, loaded only when written
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      d1   <= 10'd0;
-      d2   <= 10'd0;
-      diff <= 11'd0;
+      d1      <= 10'd0;
+      d1_half <= 1'b0;
+      d2      <= 10'd0;
+      diff    <= 12'd0;
     end else if (state == COPY) begin
       if (!polarity) begin
-        d1 <= code;
+        {d1, d1_half} <= code;
       end else begin
-        d2   <= code;
-        diff <= {1'b0, d1} - {1'b0, code};
+        d2   <= code[10:1];
+        diff <= {1'b0, d1, d1_half} - {1'b0, code};
       end
     end
 

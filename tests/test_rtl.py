@@ -1,3 +1,5 @@
+import json
+import os
 import re
 import shutil
 import subprocess
@@ -10,19 +12,24 @@ RTL = [ROOT / "rtl" / "rutherm_ctrl.sv"]
 BENCH = ROOT / "tests" / "rtl" / "tb_rutherm_ctrl.sv"
 
 # sleep values through the co-simulation wrapper, MSB first
-SLEEP_CTL = "0000" "1100" "0000000" "000000" "0"
-SLEEP_RES = "0" * 32
+SLEEP = {
+    "ctl": "0000" "1100" "0000000" "000000" "0" "0",
+    "res": "0" * 22,
+    "diff": "0" * 12,
+}
 
 WRAPPER_RESET_BENCH = """`timescale 1ns/1ps
 module tb_cosim_reset;
   logic [9:0]  in_bus = 10'b0100000000;
-  logic [21:0] ctl;
-  logic [31:0] res;
+  logic [22:0] ctl;
+  logic [21:0] res;
+  logic [11:0] diff;
   rutherm_cosim cosim (.*);
   initial begin
     #1 in_bus[8] = 1'b0;
     #5 $display("reset ctl = %b", ctl);
     $display("reset res = %b", res);
+    $display("reset diff = %b", diff);
     #5 in_bus[8] = 1'b1;
     repeat (4) begin
       #31.25 in_bus[9] = 1'b1;
@@ -30,10 +37,15 @@ module tb_cosim_reset;
     end
     $display("ctl = %b", ctl);
     $display("res = %b", res);
+    $display("diff = %b", diff);
     $finish;
   end
 endmodule
 """
+
+# sky130_fd_sc_hd flip-flops with an asynchronous reset to 0 and no set
+RESET_FLOPS = re.compile(r"sky130_fd_sc_hd__dfrt[pn]_\d+$")
+FLOPS = re.compile(r"sky130_fd_sc_hd__(df|edf|sdf|dl)")
 
 
 def tool(name):
@@ -107,5 +119,105 @@ def test_cosim_wrapper_resets_to_sleep(tmp_path):
     bench.write_text(WRAPPER_RESET_BENCH)
     log = compile_and_run(RTL + [ROOT / "rtl" / "rutherm_cosim.sv", bench], tmp_path)
     for when in ("reset ", ""):
-        assert re.search(rf"^{when}ctl = {SLEEP_CTL}$", log, re.MULTILINE), log
-        assert re.search(rf"^{when}res = {SLEEP_RES}$", log, re.MULTILINE), log
+        for port, value in SLEEP.items():
+            assert re.search(rf"^{when}{port} = {value}$", log, re.MULTILINE), log
+
+
+@pytest.fixture(scope="module")
+def mapped(tmp_path_factory):
+    """The logic mapped by yosys onto sky130_fd_sc_hd at tt_025C_1v80, as yosys JSON."""
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("PDK_ROOT is not set")
+    liberty = (Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+               / "sky130_fd_sc_hd__tt_025C_1v80.lib")
+    work = tmp_path_factory.mktemp("mapped")
+    script = (
+        f"read_liberty -lib {liberty}; read_slang {RTL[0]}; synth -top rutherm_ctrl; "
+        f"dfflibmap -liberty {liberty}; abc -liberty {liberty} -dont_use *lpflow* -dont_use *probe*; "
+        f"opt_clean; write_json mapped.json"
+    )
+    # abc hangs where TMPDIR is long
+    run = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True, cwd=work,
+                         env={**os.environ, "TMPDIR": "/tmp"}, timeout=300)
+    assert run.returncode == 0, run.stderr
+    return Netlist(json.loads((work / "mapped.json").read_text())["modules"]["rutherm_ctrl"])
+
+
+class Netlist:
+    def __init__(self, module):
+        self.ports = {name: port["bits"] for name, port in module["ports"].items()}
+        self.cells = module["cells"]
+        self.names = {}
+        for name, net in module["netnames"].items():
+            if not name.startswith("$"):
+                for index, bit in enumerate(net["bits"]):
+                    self.names.setdefault(bit, f"{name}[{index}]")
+        self.driver = {}
+        self.loads = {}
+        for name, cell in self.cells.items():
+            for pin, bits in cell["connections"].items():
+                for bit in bits:
+                    if cell["port_directions"][pin] == "output":
+                        self.driver[bit] = name
+                    else:
+                        self.loads.setdefault(bit, []).append((name, pin))
+
+    def label(self, name):
+        """A register by the net on its output, another cell by its type."""
+        cell = self.cells[name]
+        outputs = [bits[0] for pin, bits in cell["connections"].items() if cell["port_directions"][pin] == "output"]
+        return self.names.get(outputs[0], cell["type"]) if self.flop(name) else cell["type"]
+
+    def flop(self, name):
+        return bool(FLOPS.match(self.cells[name]["type"]))
+
+    def inputs(self, name):
+        cell = self.cells[name]
+        return {pin: bits[0] for pin, bits in cell["connections"].items() if cell["port_directions"][pin] == "input"}
+
+    def clocked_by(self, port):
+        clock = self.ports[port][0]
+        return [name for name in self.cells
+                if self.flop(name) and clock in (self.inputs(name).get("CLK"), self.inputs(name).get("CLK_N"))]
+
+    def flops_reached(self, bit):
+        """Flip-flops whose data input depends on bit through combinational cells alone."""
+        reached, seen, front = set(), set(), [bit]
+        while front:
+            for name, pin in self.loads.get(front.pop(), []):
+                if self.flop(name):
+                    if pin == "D":
+                        reached.add(name)
+                elif name not in seen:
+                    seen.add(name)
+                    cell = self.cells[name]
+                    front += [b for p, bits in cell["connections"].items()
+                              if cell["port_directions"][p] == "output" for b in bits]
+        return reached
+
+
+def test_ready_domain_maps_to_reset_flip_flops(mapped):
+    ready = mapped.clocked_by("rdy")
+    kinds = sorted({mapped.cells[name]["type"] for name in ready})
+    assert len(ready) >= 20, kinds
+    assert all(RESET_FLOPS.match(kind) for kind in kinds), kinds
+
+
+def test_dac_outputs_are_one_gate_from_the_ready_register(mapped):
+    ready = set(mapped.clocked_by("rdy"))
+    conv = mapped.driver[mapped.ports["conv"][0]]
+    assert mapped.flop(conv) and conv not in ready
+    for port in ("dac_u", "dac_b", "dac_lsb", "dac_half"):
+        for index, bit in enumerate(mapped.ports[port]):
+            gate = mapped.driver[bit]
+            sources = [mapped.driver.get(b) for b in mapped.inputs(gate).values()]
+            assert not mapped.flop(gate), f"{port}[{index}] comes straight from a register"
+            assert len(sources) == 2 and conv in sources and (set(sources) - {conv}) <= ready, \
+                f"{port}[{index}] is driven by {mapped.label(gate)} from {[mapped.label(s) for s in sources if s]}"
+
+
+def test_test_and_ton_are_taken_into_one_register(mapped):
+    reached = {f"{port}[{index}]": sorted(mapped.label(name) for name in mapped.flops_reached(bit))
+               for port in ("test", "ton") for index, bit in enumerate(mapped.ports[port])}
+    assert all(len(flops) == 1 for flops in reached.values()), reached
+    assert len({flops[0] for flops in reached.values()}) == 5, reached
