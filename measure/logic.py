@@ -18,7 +18,7 @@ REGISTER_LEAKAGE_NW = 0.01165
 LIBERTY_VDD = 1.8
 OVERHEAD = 2.0
 
-# d1 with its half-code bit, d2 and diff load once each per measurement, so their clock is gated the rest of the time
+# d1 with its half-code bit, d2 and diff load once per measurement, so their clock is gated the rest of the time
 OUTPUT_REGISTERS = 10 + 1 + 10 + 12
 
 REGISTERS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "rtl",

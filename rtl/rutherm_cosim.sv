@@ -44,7 +44,8 @@ module rutherm_cosim (
       .err     (err)
   );
 
-  assign ctl = {enda_hi, endb_hi, mux_test, mux_swap, samp_top, samp, conv, cmp_en, dac_u, dac_b, dac_lsb, dac_half};
+  assign ctl = {enda_hi, endb_hi, mux_test, mux_swap, samp_top, samp, conv, cmp_en,
+               dac_u, dac_b, dac_lsb, dac_half};
   assign res = {done, err, d2, d1};
 
 endmodule

@@ -123,26 +123,6 @@ def test_cosim_wrapper_resets_to_sleep(tmp_path):
             assert re.search(rf"^{when}{port} = {value}$", log, re.MULTILINE), log
 
 
-@pytest.fixture(scope="module")
-def mapped(tmp_path_factory):
-    """The logic mapped by yosys onto sky130_fd_sc_hd at tt_025C_1v80, as yosys JSON."""
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set")
-    liberty = (Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
-               / "sky130_fd_sc_hd__tt_025C_1v80.lib")
-    work = tmp_path_factory.mktemp("mapped")
-    script = (
-        f"read_liberty -lib {liberty}; read_slang {RTL[0]}; synth -top rutherm_ctrl; "
-        f"dfflibmap -liberty {liberty}; abc -liberty {liberty} -dont_use *lpflow* -dont_use *probe*; "
-        f"opt_clean; write_json mapped.json"
-    )
-    # abc hangs where TMPDIR is long
-    run = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True, cwd=work,
-                         env={**os.environ, "TMPDIR": "/tmp"}, timeout=300)
-    assert run.returncode == 0, run.stderr
-    return Netlist(json.loads((work / "mapped.json").read_text())["modules"]["rutherm_ctrl"])
-
-
 class Netlist:
     def __init__(self, module):
         self.ports = {name: port["bits"] for name, port in module["ports"].items()}
@@ -162,18 +142,22 @@ class Netlist:
                     else:
                         self.loads.setdefault(bit, []).append((name, pin))
 
+    def pins(self, name, direction):
+        cell = self.cells[name]
+        return {pin: bits[0] for pin, bits in cell["connections"].items()
+                if cell["port_directions"][pin] == direction}
+
     def label(self, name):
         """A register by the net on its output, another cell by its type."""
-        cell = self.cells[name]
-        outputs = [bits[0] for pin, bits in cell["connections"].items() if cell["port_directions"][pin] == "output"]
-        return self.names.get(outputs[0], cell["type"]) if self.flop(name) else cell["type"]
+        if not self.flop(name):
+            return self.cells[name]["type"]
+        return self.names.get(next(iter(self.pins(name, "output").values())), self.cells[name]["type"])
 
     def flop(self, name):
         return bool(FLOPS.match(self.cells[name]["type"]))
 
     def inputs(self, name):
-        cell = self.cells[name]
-        return {pin: bits[0] for pin, bits in cell["connections"].items() if cell["port_directions"][pin] == "input"}
+        return self.pins(name, "input")
 
     def clocked_by(self, port):
         clock = self.ports[port][0]
@@ -190,10 +174,28 @@ class Netlist:
                         reached.add(name)
                 elif name not in seen:
                     seen.add(name)
-                    cell = self.cells[name]
-                    front += [b for p, bits in cell["connections"].items()
-                              if cell["port_directions"][p] == "output" for b in bits]
+                    front += self.pins(name, "output").values()
         return reached
+
+
+@pytest.fixture(scope="module")
+def mapped(tmp_path_factory):
+    """The logic mapped by yosys onto sky130_fd_sc_hd at tt_025C_1v80."""
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("PDK_ROOT is not set")
+    liberty = (Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+               / "sky130_fd_sc_hd__tt_025C_1v80.lib")
+    work = tmp_path_factory.mktemp("mapped")
+    script = (
+        f"read_liberty -lib {liberty}; read_slang {RTL[0]}; synth -top rutherm_ctrl; "
+        f"dfflibmap -liberty {liberty}; abc -liberty {liberty} -dont_use *lpflow* -dont_use *probe*; "
+        f"opt_clean; write_json mapped.json"
+    )
+    # abc hangs where TMPDIR is long
+    run = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True, cwd=work,
+                         env={**os.environ, "TMPDIR": "/tmp"}, timeout=300)
+    assert run.returncode == 0, run.stderr
+    return Netlist(json.loads((work / "mapped.json").read_text())["modules"]["rutherm_ctrl"])
 
 
 def test_ready_domain_maps_to_reset_flip_flops(mapped):

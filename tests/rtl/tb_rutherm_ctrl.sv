@@ -356,7 +356,8 @@ module tb_rutherm_ctrl;
       measure(37.9, 80, cycles);
       check_codes(37.9, $sformatf("offset %0.2f", offset));
       check($abs($signed(diff) / 2.0 - 2.0 * 37.9) < 0.5,
-            $sformatf("offset %0.2f: diff / 2 = %0.1f for an input of %0.1f", offset, $signed(diff) / 2.0, 2.0 * 37.9));
+            $sformatf("offset %0.2f: diff / 2 = %0.1f for an input of %0.1f",
+                      offset, $signed(diff) / 2.0, 2.0 * 37.9));
     end
     offset = 0.0;
 
