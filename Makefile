@@ -35,9 +35,13 @@ setup:
 measure: setup rtl
 	signoff sim signoff/rutherm.toml conversion --corner typical --samples 0
 
-test: setup rtl
+# every configuration in signoff/; a failed one does not stop the others
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: setup rtl layout
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/rutherm.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

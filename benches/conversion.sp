@@ -4,6 +4,8 @@ Rutherm conversion: one double-sided measurement at the corner's temperature
 .param tclk = 62.5n
 .param tstart = 150n
 .param test_level = 0
+.param treset = 1
+.param tagain = 2
 .options reltol=1e-4 interp
 
 * test pins idle at mid supply behind their 5 kOhm legs
@@ -15,7 +17,7 @@ rvinn test_mid VINN 5k
 irref 0 rref_top 50u
 xrref rref_top 0 0 rutherm_rref
 
-.tran 0.2n 4.2u
+.tran 0.2n 4.2u 0 1n
 
 .control
 set wr_singlescale
@@ -37,6 +39,6 @@ let v_sensor = v(sns)-v(snsb)
 let i_sensor = i(vsensor)
 let v_rref = v(rref_top)
 let i_rref = 50e-6+0*v(rref_top)
-wrdata conversion.dat vdd start clk ready_toggle done code1 code2 codediff vp vn end_a end_b samp_top q_vdd q_vddb v_sensor i_sensor v_rref i_rref
+wrdata conversion.dat vdd start clk ready_toggle done d1_code d2_code diff_code err_bit vp vn end_a end_b samp_top q_vdd q_vddb v_sensor i_sensor v_rref i_rref
 .endc
 .end

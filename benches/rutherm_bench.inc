@@ -1,5 +1,6 @@
 * whole-circuit testbench: core, logic, supplies and pin drivers
-* each deck sets tclk, tstart, test_level and the bridge and test-pin connections
+* each deck sets tclk, tstart, test_level and the bridge and test-pin connections, and treset and tagain for
+* a reset pulse and a second START (later than the run where unused)
 .include $ROOT/cells/rutherm_core.sp
 .include $ROOT/benches/rutherm_logic.inc
 
@@ -10,9 +11,10 @@ vddb VDDB 0 {vdd}
 * clock, reset, start and test from 100 Ohm to 10 kOhm sources with 0.5 ns edges
 vclk clk_source 0 pulse(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk clk_source CLK 100
-vrst rst_source 0 pwl(0 0 50n 0 50.5n {vdd})
+vrst rst_source 0 pwl(0 0 50n 0 50.5n {vdd} {treset} {vdd} {treset+0.5n} 0 {treset+100n} 0 {treset+100.5n} {vdd})
 rrst rst_source RST_N 1k
-vstart start_source 0 pwl(0 0 {tstart} 0 {tstart+0.5n} {vdd} {tstart+300n} {vdd} {tstart+300.5n} 0)
+vstart start_source 0 pwl(0 0 {tstart} 0 {tstart+0.5n} {vdd} {tstart+300n} {vdd} {tstart+300.5n} 0
++ {tagain} 0 {tagain+0.5n} {vdd} {tagain+300n} {vdd} {tagain+300.5n} 0)
 rstart start_source START 1k
 vtest test_source 0 {test_level*vdd}
 rtest test_source TEST 10k

@@ -4,6 +4,8 @@ Rutherm sleep: supply current after reset, clock stopped, no measurement
 .param tclk = 1
 .param tstart = 1
 .param test_level = 0
+.param treset = 1
+.param tagain = 2
 .options interp
 
 * test pins tied off to VSS, as in the field

@@ -4,6 +4,8 @@ Rutherm test mode: one double-sided measurement of a differential input, each le
 .param tclk = 62.5n
 .param tstart = 150n
 .param test_level = 1
+.param treset = 1
+.param tagain = 2
 .options reltol=1e-4 interp
 
 * differential input about mid supply, stepped in with 1 ns edges before START
@@ -12,7 +14,7 @@ vtest_n test_n 0 pwl(0 {vdd/2} 20n {vdd/2} 21n {vdd/2-vdiff/2})
 rvinp test_p VINP 5k
 rvinn test_n VINN 5k
 
-.tran 0.2n 4.2u
+.tran 0.2n 4.2u 0 1n
 
 .control
 set wr_singlescale
@@ -24,6 +26,6 @@ let start = v(start)
 let done = v(done_bit)
 let vin_p = v(test_p)
 let vin_n = v(test_n)
-wrdata testmode.dat vdd start done code1 code2 codediff vin_p vin_n
+wrdata testmode.dat vdd start done d1_code d2_code diff_code err_bit vin_p vin_n
 .endc
 .end

@@ -67,10 +67,10 @@ xgp3p gp gp2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 
 
 * end switches in 8 um fingers
 * 160 um: 1.1 kohm um at ss, 1.62 v, 100 c gives 7 ohm
-xswn END gn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xswn END gn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * hvt, since a 0.15 um pfet_01v8 of this size would leak 100 nW in sleep at tt, 25 c
 * 640 um: 4.95 kohm um at ss, 1.62 v gives 7.7 ohm
-xswp END gp VDDB VDDB sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 m=80 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xswp END gp VDDB VDDB sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 m=80 mult=80 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * gate wires along the switch rows
 cwgn gn VSS 20f

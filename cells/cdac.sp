@@ -1,7 +1,3 @@
-* differential capacitor DAC: 4096 units of cap_mim_m3_1 per side and the driver of every segment
-* unit: w = l = 1.25 um, 3.92 fF typical (3.03 low, 4.98 high); a segment of n units is one device, m = mult = n
-* top plate (c0) on TOPP/TOPN, bottom plate (c1, metal 3) on the driven node
-
 .subckt cdac TOPP TOPN PS PU1 PU2 PU3 PU4 PU5 PU6 PU7 PB5 PB4 PB3 PB2 PB1 PB0 PL
 + NS NU1 NU2 NU3 NU4 NU5 NU6 NU7 NB5 NB4 NB3 NB2 NB1 NB0 NL
 + DAC_U1 DAC_U2 DAC_U3 DAC_U4 DAC_U5 DAC_U6 DAC_U7 DAC_B5 DAC_B4 DAC_B3 DAC_B2 DAC_B1 DAC_B0 DAC_LSB DAC_HALF
@@ -15,14 +11,17 @@ xinv_samp_b SAMP samp_b VDD VSS cdac_inv wn=0.42 wp=0.84
 cw_conv_b conv_b VSS 25f
 cw_conv_p conv_p VSS 25f
 
-* sampling-only segments: pulled to VSS for the conversion
-* 12 um gives 2 ns into 17.8 pF (cap high) at ss, 1.62 V, 100 C, so the array is still within 1e-6 half a clock later
+* sampling-only segments
+* a unit is 1.25 um square (3.92 fF typical, 3.03 low, 4.98 high), and a segment of n units is one device with
+* m = mult = n, its top plate (c0) on TOPP or TOPN and its bottom plate (metal 3) on the driven node
+* the 12 um pull-down gives 2 ns into 17.8 pF (cap high) at ss, 1.62 V, 100 C, so the array is within 1e-6 half
+* a clock later
 xcps TOPP PS sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=3584 mult=3584
 xcns TOPN NS sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=3584 mult=3584
 xdps PS conv_p VSS cdac_pulldown wn=12
 xdns NS conv_p VSS cdac_pulldown wn=12
 
-* unary segments, 64 units each
+* unary segments
 * 2 / 7 um: 0.7 / 0.8 kOhm at ss, 1.62 V, 100 C against 320 fF, so tau is 0.25 ns
 xcpu1 TOPP PU1 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
 xcnu1 TOPN NU1 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
@@ -46,7 +45,8 @@ xcpu7 TOPP PU7 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
 xcnu7 TOPN NU7 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
 xdu7 DAC_U7 PU7 NU7 conv_p conv_b VDD VSS cdac_pair wn=2 wp=7
 
-* binary segments, drivers scaled with the load down to the minimum width
+* binary segments
+* drivers scale with the load, down to the minimum width
 xcpb5 TOPP PB5 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=32 mult=32
 xcnb5 TOPN NB5 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=32 mult=32
 xdb5 DAC_B5 PB5 NB5 conv_p conv_b VDD VSS cdac_pair wn=1 wp=3
@@ -66,15 +66,17 @@ xcpb0 TOPP PB0 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
 xcnb0 TOPN NB0 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
 xdb0 DAC_B0 PB0 NB0 conv_p conv_b VDD VSS cdac_pair wn=0.42 wp=0.42
 
-* last bit, switched on the p side only; the n unit samples and goes to VSS
+* last unit
+* switched on the p side only, while the n unit samples and goes to VSS
 xcpl TOPP PL sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
 xcnl TOPN NL sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
 xdlsb DAC_LSB PL conv_p conv_b VDD VSS cdac_single wn=0.42 wp=0.42
 xdnl NL conv_p VSS cdac_pulldown wn=0.42
 
-* half unit: two units in series on the p side, stepped by the eleventh decision
-* the middle node joins the two top plates, so it carries no bottom-plate parasitic; it is held at VDD while
-* sampling and floats during the conversion
+* half unit
+* two units in series on the p side, stepped by the eleventh decision
+* the middle node joins the two top plates, so it carries no bottom-plate parasitic. It is held at VDD while
+* sampling and floats during the conversion.
 xcph_top ph_mid TOPP sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
 xcph_bot ph_mid PH sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
 xdhalf DAC_HALF PH VDD VSS cdac_buffer
@@ -83,7 +85,8 @@ xcnh_top nh_mid TOPN sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
 xcnh_bot nh_mid VSS sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
 xrnh nh_mid samp_b VDD cdac_reset
 
-* wire loads: top plates across the array, and each bottom net (0.14 fF per unit of metal 3 over substrate plus routing)
+* wire loads
+* top plates across the array, and each bottom net at 0.14 fF a unit of metal 3 over substrate plus routing
 cw_topp TOPP VSS 50f
 cw_topn TOPN VSS 50f
 cw_ps PS VSS 520f

@@ -66,7 +66,7 @@ cwire Y VSS 10f
 * the worst point is 0.85 to 0.95 v at ss, 1.62 v, 0 c, where both halves are weak
 * 30 um and 84 um give 231 ohm there, and p/n = 2.8 needs the least total width
 .subckt testmux_gate A B GN GP VDD VSS
-xn A GN B VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn A GN B VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=5 mult=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * the lvt pmos has no model below l = 0.35
-xp A GP B VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=14 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp A GP B VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=14 mult=14 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends testmux_gate

@@ -8,18 +8,23 @@ from measure.waveform import MeasureError, crossing, integer_code, read_wrdata, 
 
 
 def codes(data, vdd):
-    """START and DONE times, and D1, D2 and DIFF read just after DONE. DIFF must equal D1 - D2."""
+    """START and DONE times, D1 and D2, and D1 - D2 in codes from DIFF, read just after DONE.
+
+    DIFF counts half codes, so it must lie within one of 2 (D1 - D2). ERR set with DONE means that the watchdog
+    ended a conversion, and the measurement is not valid.
+    """
     t = data["time"]
     start = crossing(t, data["start"], vdd / 2, "rise", name="START")
     done = crossing(t, data["done"], vdd / 2, "rise", after=start, name="DONE")
     read_at = min(done + 5e-9, t[-1])
-    code1 = integer_code(value_at(t, data["code1"], read_at), "D1")
-    code2 = integer_code(value_at(t, data["code2"], read_at), "D2")
-    difference = integer_code(value_at(t, data["codediff"], read_at), "DIFF")
-    if difference != code1 - code2:
-        raise MeasureError(f"DIFF = {difference} but D1 - D2 = {code1 - code2}")
-    return start, done, code1, code2, difference
-
+    code1 = integer_code(value_at(t, data["d1_code"], read_at), "D1")
+    code2 = integer_code(value_at(t, data["d2_code"], read_at), "D2")
+    difference = integer_code(value_at(t, data["diff_code"], read_at), "DIFF")
+    if abs(difference - 2 * (code1 - code2)) > 1:
+        raise MeasureError(f"DIFF = {difference} half codes but D1 - D2 = {code1 - code2}")
+    if value_at(t, data["err_bit"], read_at) > 0.5:
+        raise MeasureError("ERR is set with DONE: the watchdog ended a conversion")
+    return start, done, code1, code2, difference / 2
 
 def report(figures, stream=sys.stdout):
     for name, value in figures.items():

@@ -2,7 +2,7 @@
 from measure import bench, logic
 from measure.waveform import MeasureError, crossing, crossings, settling_time_constant, value_at
 
-COLUMNS = ("vdd", "start", "clk", "ready_toggle", "done", "code1", "code2", "codediff", "vp", "vn", "end_a", "end_b",
+COLUMNS = ("vdd", "start", "clk", "ready_toggle", "done", "d1_code", "d2_code", "diff_code", "err_bit", "vp", "vn", "end_a", "end_b",
            "samp_top", "q_vdd", "q_vddb", "v_sensor", "i_sensor", "v_rref", "i_rref")
 
 

@@ -2,7 +2,7 @@
 from measure import bench
 from measure.waveform import value_at
 
-COLUMNS = ("vdd", "start", "done", "code1", "code2", "codediff", "vin_p", "vin_n")
+COLUMNS = ("vdd", "start", "done", "d1_code", "d2_code", "diff_code", "err_bit", "vin_p", "vin_n")
 
 
 def analyse(data, vdd):

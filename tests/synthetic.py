@@ -22,7 +22,8 @@ def approach(time, on, off, final, tau, initial=0.0, kick=0.0, kick_at=None):
 
 
 def conversion_record(tau_p=100e-9, tau_n=100e-9, code1=561, code2=461, r_sensor=10.5e3, r_ref=10e3,
-                      bridge_ratio=1.1, core_power=200e-6, done_at=3.5e-6, initial=0.0, kick=0.0):
+                      bridge_ratio=1.1, core_power=200e-6, done_at=3.5e-6, initial=0.0, kick=0.0,
+                      half=0, err=0):
     time = np.arange(0.0, 3.8e-6, STEP)
     windows = [(0.35e-6, 1.70e-6), (2.00e-6, 3.35e-6)]
     sample_lead = 60e-9
@@ -52,9 +53,10 @@ def conversion_record(tau_p=100e-9, tau_n=100e-9, code1=561, code2=461, r_sensor
     i_sensor = np.full_like(time, 0.9 / r_sensor)
     columns = {
         "time": time, "vdd": np.full_like(time, VDD), "start": start, "clk": clk, "ready_toggle": ready_toggle, "done": done,
-        "code1": np.where(time > done_at - 10e-9, code1, 0.0),
-        "code2": np.where(time > done_at - 10e-9, code2, 0.0),
-        "codediff": np.where(time > done_at - 10e-9, code1 - code2, 0.0),
+        "d1_code": np.where(time > done_at - 10e-9, code1, 0.0),
+        "d2_code": np.where(time > done_at - 10e-9, code2, 0.0),
+        "diff_code": np.where(time > done_at - 10e-9, 2 * (code1 - code2) + half, 0.0),
+        "err_bit": np.where(time > done_at - 10e-9, err, 0.0),
         "vp": vp, "vn": vn, "end_a": end_a, "end_b": end_b, "samp_top": samp_top,
         "q_vdd": q_vdd, "q_vddb": q_vddb,
         "v_sensor": i_sensor * r_sensor, "i_sensor": i_sensor,

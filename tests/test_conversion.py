@@ -57,12 +57,24 @@ def test_negative_difference(tmp_path, monkeypatch):
 
 def test_inconsistent_difference_fails(tmp_path, monkeypatch):
     record = synthetic.conversion_record()
-    record["codediff"] = record["codediff"] + 1
+    record["diff_code"] = record["diff_code"] + 2
     path = tmp_path / "conversion.dat"
     synthetic.write_wrdata(path, record)
     monkeypatch.setattr(conversion.logic, "register_counts", lambda: COUNTS)
     with pytest.raises(MeasureError, match="DIFF"):
         conversion.analyse(read_wrdata(path, ("time",) + conversion.COLUMNS), synthetic.VDD)
+
+
+def test_half_code_bit_reaches_the_difference(tmp_path, monkeypatch):
+    up = figures(tmp_path, monkeypatch, half=1)
+    down = figures(tmp_path, monkeypatch, half=-1)
+    assert (up["d_diff"], down["d_diff"]) == (100.5, 99.5)
+    assert up["error_lsb"] == pytest.approx(100.5 - 8192 * (10.5 / 20.5 - 0.5), abs=1e-4)
+
+
+def test_watchdog_error_fails(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError, match="ERR"):
+        figures(tmp_path, monkeypatch, err=1)
 
 
 def test_missing_done_fails(tmp_path, monkeypatch):

@@ -8,13 +8,14 @@ from tests import synthetic
 VDD = synthetic.VDD
 
 
-def mode_record(vdiff, code1, code2):
+def mode_record(vdiff, code1, code2, half=0):
     time = np.arange(0, 4e-6, 1e-9)
     done_at = 3.4e-6
     late = time > done_at - 10e-9
     return {"time": time, "vdd": np.full_like(time, VDD), "start": VDD * synthetic.edge(time, 150e-9),
-            "done": VDD * synthetic.edge(time, done_at), "code1": np.where(late, code1, 0.0),
-            "code2": np.where(late, code2, 0.0), "codediff": np.where(late, code1 - code2, 0.0),
+            "done": VDD * synthetic.edge(time, done_at), "d1_code": np.where(late, code1, 0.0),
+            "d2_code": np.where(late, code2, 0.0), "diff_code": np.where(late, 2 * (code1 - code2) + half, 0.0),
+            "err_bit": np.zeros_like(time),
             "vin_p": np.full_like(time, VDD / 2 + vdiff / 2), "vin_n": np.full_like(time, VDD / 2 - vdiff / 2)}
 
 
@@ -28,6 +29,11 @@ def test_testmode_known_answer_both_signs():
     swapped = testmode.analyse(mode_record(0.15, 169, 852), VDD)
     assert swapped["error_lsb"] > 600
     assert high["t_meas_us"] == pytest.approx(3.25, abs=0.002)
+
+
+def test_testmode_reads_the_half_code_bit():
+    # DIFF = 1367 half codes is D1 - D2 = 683.5, so (D1 - D2)/2 = 341.75
+    assert testmode.analyse(mode_record(0.15, 852, 169, half=1), VDD)["error_lsb"] == pytest.approx(0.4167, abs=1e-3)
 
 
 def test_testmode_half_size_difference_is_caught():
