@@ -32,7 +32,7 @@ build/layout/%.gds: layout/%.tcl
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-measure: setup rtl
+measure: setup rtl layout
 	signoff sim signoff/rutherm.toml conversion --corner typical --samples 0
 
 # every configuration in signoff/; a failed one does not stop the others

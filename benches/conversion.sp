@@ -17,7 +17,7 @@ rvinn test_mid VINN 5k
 irref 0 rref_top 50u
 xrref rref_top 0 0 rutherm_rref
 
-.tran 0.2n 4.2u 0 1n
+.tran 0.2n 4.2u
 
 .control
 set wr_singlescale

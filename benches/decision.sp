@@ -40,7 +40,7 @@ xlrn rdyl rdy vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1
 crdy rdy vss 15f
 
 .save v(clk) v(rdy) v(dec)
-.tran 5p 32n
+.tran 5p 40n
 .csparam vsup={vdd}
 
 .include $ROOT/benches/decision_measure.inc

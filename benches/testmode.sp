@@ -14,7 +14,7 @@ vtest_n test_n 0 pwl(0 {vdd/2} 20n {vdd/2} 21n {vdd/2-vdiff/2})
 rvinp test_p VINP 5k
 rvinn test_n VINN 5k
 
-.tran 0.2n 4.2u 0 1n
+.tran 0.2n 4.2u
 
 .control
 set wr_singlescale

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry gives what failed, the cause and the fix. Figures are from schematic simulations with the kit's
-models.
+Each entry gives what failed, the cause and the fix. Figures are from simulations with the kit's models, of the
+schematics unless an entry names the extracted comparator or sampler.
 
 Whole circuit
 -------------
@@ -37,8 +37,37 @@ d_cosim arguments in included files
    the d_cosim model's string arguments. Decks that the project runs itself (the linearity bench) now read their
    includes in and replace $ROOT in the text.
 
+Mixed-signal time step
+   A whole-circuit run with the maximum time step raised from 0.2 ns to 1 ns, to save CPU time, drove the bridge
+   end to 65 V and moved START by 90 ns. The analog solver stepped across the co-simulated logic's events. The
+   whole-circuit decks keep the 0.2 ns step.
+
 Blocks
 ------
+
+RDY narrower than the flip-flops' clock pulse
+   The first whole circuit held RDY high for 0.17 ns (fast) to 0.33 ns (slow), while the SAR register's
+   flip-flops need 0.33 ns (dfrtp_1) and 0.75 ns (dfstp_1) at ss_100C_1v60 before any clock tree. RDY fell as
+   soon as GO, three gates behind it, reset the comparator. The loop delay now lets GO fall only once a copy of
+   RDY delayed by two long inverters has risen, and the SAR register uses reset flip-flops only. RDY is 1.0 ns
+   (fast) to 2.2 ns (slow) wide with the extracted comparator.
+
+Crossing wires in the comparator layout
+   The first extracted comparator decided +1 for an input of -1 mV at every corner. Each crossing pair of tracks
+   (latp and latn, decp and decn, DEC and decb, q and qb) had only one of its nets beside a third net, so CLK
+   coupled 1.05 fF to latn and 0.77 fF to latp, and the offset exceeded 1 mV. Each pair now runs between two
+   tracks of one net, which leaves 15 to 38 uV of offset.
+
+Uneven clock coupling on the integration nodes
+   CLK coupled 0.43 fF to intp and 0.33 fF to intn in the drawn comparator, because the drain tracks sat at
+   different distances from the clock wiring. Tail tracks above and below both of them equalised it.
+
+Sampler layout
+   The first drawn sampler had metal 2 spacing errors where a via's margin grew into the next track, metal 1 area
+   errors on about 700 unwired gate pads of the generators' single-finger devices, gate contacts too close to the
+   tap rows, and the sampling-only gate's local nets ng and pg left open, short of their gate bars. The via
+   margins now follow each metal's own direction, unused pads are grown to 0.29 um square, the rows are spaced
+   for the taps, and the local wires reach the gate bars.
 
 Sleep leakage of 0.15 um PMOS
    The first bridge leaked 200 nW at typical, 25 C (1.7 uW at fast, 0 C). pfet_01v8 at l = 0.15 um leaks about
@@ -96,6 +125,15 @@ Enumerated state in a conditional
 
 Testbenches
 -----------
+
+Half-code bit unseen
+   The logic testbench passed with DIFF missing its half-code bit, because with inputs x and -x and no comparator
+   offset both conversions end on the same half bit. Its behavioural comparator now has an offset, swept over one
+   code.
+
+Ignored decisions counted
+   The logic testbench counted every RDY while CONV was high, so it expected decisions that the SAR register now
+   ignores outside CMP_EN. It counts only while CMP_EN is high.
 
 Unknown outputs over-reported
    The logic testbench reported 1078 unknown outputs although every bit was defined: in Icarus 13, $isunknown of

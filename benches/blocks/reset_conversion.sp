@@ -13,7 +13,7 @@ vtest_mid test_mid 0 {vdd/2}
 rvinp test_mid VINP 5k
 rvinn test_mid VINN 5k
 
-.tran 0.2n 6u 0 1n
+.tran 0.2n 6u
 
 .control
 set wr_singlescale
