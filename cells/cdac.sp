@@ -74,16 +74,18 @@ xdlsb DAC_LSB PL conv_p conv_b VDD VSS cdac_single wn=0.42 wp=0.42
 xdnl NL conv_p VSS cdac_pulldown wn=0.42
 
 * half unit
-* two units in series on the p side, stepped by the eleventh decision
+* two units in series on the n side, whose driven end falls from VDD to VSS when the eleventh decision tries it;
+* this lowers the n top plate by half a code, as a half unit rising on the p side would
 * the middle node joins the two top plates, so it carries no bottom-plate parasitic. It is held at VDD while
-* sampling and floats during the conversion.
-xcph_top ph_mid TOPP sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
-xcph_bot ph_mid PH sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
-xdhalf DAC_HALF PH VDD VSS cdac_buffer
-xrph ph_mid samp_b VDD cdac_reset
+* sampling and floats during the conversion, and it only falls, from VDD to about 0.3 VDD at the end, because a
+* rising middle node would pass VDD and lose charge through the junction of its reset switch
 xcnh_top nh_mid TOPN sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
-xcnh_bot nh_mid VSS sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
+xcnh_bot nh_mid NH sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
+xdhalf DAC_HALF NH VDD VSS cdac_inv wn=0.42 wp=0.84
 xrnh nh_mid samp_b VDD cdac_reset
+xcph_top ph_mid TOPP sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
+xcph_bot ph_mid VDD sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
+xrph ph_mid samp_b VDD cdac_reset
 
 * wire loads
 * top plates across the array, and each bottom net at 0.14 fF a unit of metal 3 over substrate plus routing
@@ -119,7 +121,7 @@ cw_pb0 PB0 VSS 5f
 cw_nb0 NB0 VSS 5f
 cw_pl PL VSS 5f
 cw_nl NL VSS 5f
-cw_ph PH VSS 5f
+cw_nh NH VSS 5f
 cw_ph_mid ph_mid VSS 0.3f
 cw_nh_mid nh_mid VSS 0.3f
 .ends cdac
@@ -155,11 +157,6 @@ xmn BOT EN VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*w
 .subckt cdac_reset NODE EN_B VDD
 xmp NODE EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends cdac_reset
-
-.subckt cdac_buffer A Y VDD VSS
-xinv_a A y_n VDD VSS cdac_inv wn=0.42 wp=0.84
-xinv_b y_n Y VDD VSS cdac_inv wn=0.42 wp=0.84
-.ends cdac_buffer
 
 .subckt cdac_inv A Y VDD VSS wn=0.42 wp=0.84
 xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}

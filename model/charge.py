@@ -6,7 +6,7 @@ top node is then fixed, and for a later set of bottom voltages Vb the top plate 
     V_top = (sum C_i (VDD - V_sampled,i) + C_par VDD + sum C_i Vb_i) / (sum C_i + C_par)
 
 A trial is kept when V_top,n + offset > V_top,p. The half unit is two units in series whose middle node is held at
-VDD while sampling; it holds no sampled signal, and its driven end steps from VSS to VDD on the p side when it is
+VDD while sampling; it holds no sampled signal, and its driven end falls from VDD to VSS on the n side when it is
 tried. With a parasitic C_m on the middle node it couples C_u^2 / (2 C_u + C_m) to the top plate.
 """
 import math
@@ -16,6 +16,8 @@ import re
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UNARY = ("U1", "U2", "U3", "U4", "U5", "U6", "U7")
 BINARY = ("B5", "B4", "B3", "B2", "B1", "B0")
+# driven ends of the series branches while sampling, as a share of VDD
+SAMPLED_LEVEL = {"VSS": 0.0, "VDD": 1.0, "NH": 1.0}
 MIM = re.compile(r"^x\S+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\b.*\bm=(\d+)", re.IGNORECASE)
 
 
@@ -62,7 +64,7 @@ class Converter:
     def top_voltage(self, side, sampled, bottoms, series_levels, vdd, parasitic_f):
         """Top plate with every segment at bottoms[name] and each series branch's driven end at its level.
 
-        The driven ends and the middle nodes sit at VSS and VDD while sampling.
+        The middle nodes sit at VDD while sampling, and the driven ends at SAMPLED_LEVEL.
         """
         segments = self.units[side]["segments"]
         unit = self.unit_f
@@ -73,7 +75,8 @@ class Converter:
             load, coupling = self.series_coupling(upper, lower)
             total += load
             charge += load * vdd
-            drive += coupling * series_levels.get(name, 0.0)
+            sampled = SAMPLED_LEVEL[name] * vdd
+            drive += coupling * (series_levels.get(name, sampled) - sampled)
         return (charge + drive) / total
 
     def convert(self, ap, an, vdd, parasitic_p_f=0.0, parasitic_n_f=0.0, comparator_offset=0.0):
@@ -86,8 +89,8 @@ class Converter:
             high_p.update({name: vdd * bit for name, bit in zip(BINARY, binary)})
             high_n = {name: vdd - level for name, level in high_p.items()}
             high_p["L"] = vdd * lsb
-            top_p = self.top_voltage("P", ap, high_p, {"PH": vdd * half}, vdd, parasitic_p_f)
-            top_n = self.top_voltage("N", an, high_n, {}, vdd, parasitic_n_f)
+            top_p = self.top_voltage("P", ap, high_p, {}, vdd, parasitic_p_f)
+            top_n = self.top_voltage("N", an, high_n, {"NH": vdd * (1 - half)}, vdd, parasitic_n_f)
             return int(top_n - top_p + comparator_offset > 0)
 
         for weight in (4, 2, 1):

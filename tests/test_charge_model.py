@@ -39,7 +39,8 @@ def test_every_unit_samples_and_sides_match():
         assert segments["S"] == 3584
         assert list(units[side]["series"].values()) == [(1, 1)]
     assert units["P"]["segments"] == units["N"]["segments"]
-    assert list(units["P"]["series"]) == ["PH"]
+    assert list(units["N"]["series"]) == ["NH"]
+    assert list(units["P"]["series"]) == ["VDD"]
 
 
 def test_codes_follow_the_code_formula():
@@ -84,7 +85,7 @@ def test_difference_is_within_half_a_code_for_every_comparator_offset():
 
 def test_without_the_half_decision_the_difference_reaches_one_code():
     converter = Converter()
-    converter.units["P"]["series"] = {}
+    converter.units["N"]["series"] = {}
     worst = 0.0
     for offset in np.linspace(-0.5, 0.5, 101) * LSB:
         for ap, an in inputs(np.arange(-20, 20, 0.5) + 0.0251):
