@@ -45,30 +45,62 @@ the switched units to the first trial, so the top plates sit near 9/16 VDD durin
 parasitic holds no signal charge, because the tops are at VDD while the input is sampled, so it attenuates the
 comparator input by 0.5 to 0.8 % but does not move any code. It is not compensated.
 
-A capacitor of 0.75 unit (one unit in series with three, its middle node reset to VDD during sampling) steps
-from VDD to VSS on the p side when the conversion starts. It shifts every code by three quarters, so the code is
+An eleventh decision resolves half a code. Its half unit is two units in series on the n side, whose middle node
+is held at VDD while sampling and whose driven end falls from VDD to VSS when it is tried, so the n top plate
+falls by half a code. Falling, the middle node stays between the rails at every step of the conversion. Each
+conversion gives its 10-bit code D and a half-code bit h,
 
-    D = floor(511.75 + 4096 (V_AP - V_AN) / VDD)
+    2 D + h = floor(1022 + 8192 (V_AP - V_AN) / VDD)
 
-and D1 - D2 steps by one code rather than two, with at most half a code of quantization error.
+and DIFF = (2 D1 + h1) - (2 D2 + h2) counts half codes. Comparator offset moves both conversions by the same
+fraction of a code, and with the half-code bit the quantization error of D1 - D2 stays within half a code for
+every offset (tests/test_charge_model.py). The middle node's own parasitic, about 0.6 fF, makes the half step 0.45
+to 0.47 of a code in the DAC block runs, which widens that bound by at most 0.05 LSB.
 
 Comparator and loop
 -------------------
 
-The comparator is a StrongARM latch with an LVT NMOS input pair (16/0.15 um, about 100 fF on each integration node,
-for an input noise near 0.17 mV rms by hand estimate; the .noise bench is not built yet). TOPN is its positive
-input, because a trial that is too large raises TOPP. A latch holds the decision DEC until the next decision, and
-RDY rises only once DEC agrees with the side that won, so DEC is valid before and long after every RDY edge. The
-loop delay cell makes the comparator clock GO from RDY and the logic's CMP_EN: GO falls within 0.2 ns of RDY
-rising, and rises again 5.9 ns (slow) to 2.2 ns (fast) after RDY falls, while the logic moves the DAC and the DAC
-settles. Its delay is a weak PMOS stack charging 56 units of the DAC's own capacitor, so it follows the DAC drivers
-over the corners.
+The comparator is a StrongARM latch with an LVT NMOS input pair (four 4 um fingers a side, about 100 fF on each
+integration node, for an input noise near 0.17 mV rms by hand estimate; the .noise bench is not built yet). TOPN is
+its positive input, because a trial that is too large raises TOPP. A latch holds the decision DEC until the next
+decision, and RDY rises only once DEC agrees with the side that won, so DEC is valid before and long after every RDY
+edge. The input offset has a sigma of 4.9 mV over 24 mismatch samples at typical (schematic), which D1 - D2 cancels.
+
+The loop delay cell makes the comparator clock GO from RDY and the logic's CMP_EN. GO falls only once a copy of RDY
+delayed by two long-channel inverters has risen, so RDY, which clocks the SAR register, stays high for 1.0 ns (fast)
+to 2.2 ns (slow). The SAR register uses reset flip-flops only, whose minimum clock pulse is 0.47 ns at ss_100C_1v60
+with a 0.1 ns edge. GO rises again 2.2 ns (fast) to 6.9 ns (ss, 1.62 V, 0 C) after RDY falls, while the logic moves
+the DAC and the DAC settles. That delay is a weak PMOS stack charging 56 units of the DAC's own capacitor, so it
+follows the DAC drivers over the corners. The loop bench drives two unary segments, the largest step that the SAR
+makes after a decision, through the cells that the RDY-to-DAC path maps to in sky130_fd_sc_hd (clkbuf_4 loaded as
+the SAR register's clock, dfrtp_1, and2_1 and buf_4, extracted from the kit's layouts), and the DAC is then within a
+quarter code 1.0 ns (fast) to 2.4 ns (slow) before the next decision starts.
+
+Drawn blocks
+------------
+
+The comparator and the sampler are drawn by layout/comparator.tcl and layout/sampler.tcl on Magic's device
+generators, and every bench simulates their extracted netlists (capacitance only). The comparator's input pair is
+one row of eight fingers in the order A B B A B A A B with a dummy at each end, and everything else is mirrored
+about the pair's axis. Crossing pairs of tracks (latp and latn, decp and decn, DEC and decb, q and qb) each run
+between two tracks of one net, so that no third net couples to one side only. The cell is 19.6 x 36.4 um with
+162 fF of wiring, and the extracted decision at 1 mV takes 2.0 ns at slow against 1.3 ns for the schematic. The
+sampler is 126.2 x 12.5 um with 473 fF of wiring. Its p and n halves mirror each other about the top switches, which
+share one gate bar, and each segment's transmission gate sits under its pin on the DAC edge.
+
+.. image:: comparator.png
+   :width: 30%
+
+.. image:: sampler.png
+   :width: 90%
 
 Logic
 -----
 
 rtl/rutherm_ctrl.sv holds the sequencer, clocked by CLK, and the SAR register, clocked by RDY. A flip-flop clocked
-by START catches the request with CLK stopped and clears DONE at once; two flip-flops synchronise it.
+by START catches the request with CLK stopped and clears DONE and ERR at once; two flip-flops synchronise it. START is
+taken only while no measurement runs, so an edge from the taken START until DONE is ignored. TEST and TON are loaded
+together into one register when the request is taken, and the sequence runs from that register.
 
 .. list-table::
    :header-rows: 1
@@ -77,8 +109,8 @@ by START catches the request with CLK stopped and clears DONE at once; two flip-
      - CLK cycles
      - Bridge
      - Sampler and DAC
-   * - START synchronised and taken
-     - 3
+   * - START synchronised, taken and loaded
+     - 4
      - off
      - closed, tops at VDD
    * - Track, polarity 1
@@ -92,7 +124,7 @@ by START catches the request with CLK stopped and clears DONE at once; two flip-
    * - Convert D1
      - about 3, 6 at most
      - off
-     - drivers on; CMP_EN rises half a cycle later; ten RDY cycles; the done flag is synchronised
+     - drivers on; CMP_EN rises half a cycle later; eleven RDY cycles; the done flag is synchronised
    * - Copy and gap
      - 2
      - off
@@ -107,11 +139,12 @@ by START catches the request with CLK stopped and clears DONE at once; two flip-
      - closed, DONE high
 
 The SAR register starts each conversion with units U1 to U4 high (a trial of 256). The first three RDY edges
-resolve the unary bits as a thermometer search, the next six the binary bits, and the tenth the last unit L. A
-watchdog ends a conversion after 6 CLK with the bits it has. In test mode the bridge stays off and the mux
-crosses VINP and VINN for the second conversion, so (D1 - D2)/2 reads the differential input.
+resolve the unary bits as a thermometer search, the next six the binary bits, the tenth the last unit L and the
+eleventh the half unit. It takes RDY only while CMP_EN is high. A watchdog ends a conversion after 6 CLK with the
+bits it has and sets ERR, which is read with DONE. In test mode the bridge stays off and the mux crosses VINP and
+VINN for the second conversion, so (D1 - D2)/2, DIFF/4, reads the differential input.
 
 In simulation the logic runs in ngspice through d_cosim on Icarus. The wrapper rtl/rutherm_cosim.sv has ports of
-at most 32 bits. The co-simulation has no gate delay, so the output delay of d_cosim stands for the synthesised
-path (0.3 ns typical, 0.7 ns slow, 0.2 ns fast), and every logic output reaches its analog input through 1 kOhm
-with 0.1 ns edges.
+at most 32 bits. The co-simulation has no gate delay, so the output delay of d_cosim stands for the mapped path
+from RDY to a DAC control, which the loop bench measures (1.25 ns slow, 0.75 ns typical, 0.45 ns fast, with the
+bridges' edges adding the rest), and every logic output reaches its analog input through 1 kOhm with 0.1 ns edges.

@@ -1,11 +1,14 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by readers who had no part in it and worked concrete cases
-through it by hand. The table keeps every finding: the failing case, its severity, the fix (or the reason for
-none), and the test or run that covers it. Findings R1 to R13 come from the first review, C1 to C4 from the
-second. Runs named "conversion", "linearity", "testmode", "decision" and "sleep" are the sign-off benches of
-signoff/rutherm.toml; "block" runs are the hand-run decks in benches/blocks/.
+The plan was reviewed twice before design work, and the first whole circuit once more, by readers who had no part
+in it and worked concrete cases through it. The tables keep every finding: the failing case, its severity, the fix
+(or the reason for none), and the test or run that covers it. Findings R1 to R13 come from the first review of the
+plan, C1 to C4 from the second, and L1 to L12 from the review of the first whole circuit. Runs named
+"conversion", "linearity", "testmode", "decision", "loop" and "sleep" are the sign-off benches of
+signoff/rutherm.toml, and "comparator" and "sampler" the configurations of the drawn blocks; block runs are the
+hand-run decks in benches/blocks/, recorded in doc/block_runs.rst. Figures of the L rows come from the extracted
+comparator and sampler with the other blocks as schematics, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +74,8 @@ signoff/rutherm.toml; "block" runs are the hand-run decks in benches/blocks/.
    * - R9
      - Zero input reads 511 because of the half-code offset.
      - Minor
-     - The code formula states the offset: D = floor(511.75 + 4096 (V_AP - V_AN)/VDD).
+     - The code formula states the offset. With the half-code decision of L12 it is
+       2 D + h = floor(1022 + 8192 (V_AP - V_AN)/VDD), so zero input lies on the 511/512 transition.
      - tests/test_charge_model.py.
    * - R10
      - ivlng keeps one 32-bit word per port.
@@ -111,10 +115,9 @@ signoff/rutherm.toml; "block" runs are the hand-run decks in benches/blocks/.
      - With the half-code offset D1 - D2 takes only even values, so quantization alone can use the whole 2 LSB
        of the linearity row after correction.
      - Serious
-     - A capacitor of 0.75 unit (one unit in series with three) steps down on the p side when the conversion
-       starts, so both conversions are shifted by three quarters of a code and D1 - D2 steps by one.
-     - tests/test_charge_model.py (D1 - D2 takes odd and even values within 0.5 of 2x); linearity at every
-       corner.
+     - A capacitor of 0.75 unit stepped on the p side when the conversion started, so that D1 - D2 stepped by one
+       code. L12 showed that comparator offset undoes it; the eleventh decision of L12 replaced it.
+     - See L12.
    * - C3
      - DONE from the previous measurement is still high after START, so a node that restarts CLK and waits for
        DONE reads the old codes, or stops CLK with the bridge on.
@@ -128,3 +131,101 @@ signoff/rutherm.toml; "block" runs are the hand-run decks in benches/blocks/.
      - 4096 units of 1.25 um (3.92 fF) a side, 512 switched, the last bit on the p side only; the default
        on-time is 21 CLK, with TON reaching 13.
      - bridge_settling (9.6 tau at slow); energy (1.22 nJ at typical); tests/test_charge_model.py.
+
+Review of the first whole circuit
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - RDY was high for 0.33, 0.24 and 0.17 ns (slow, typical, fast), while the SAR register's dfrtp_1 and
+       dfstp_1 need 0.33 and 0.75 ns at ss_100C_1v60 before any clock tree; through one clock buffer a dfstp_1
+       missed its bit at slow.
+     - Serious
+     - The loop delay lets GO fall only once RDY, delayed by two long-channel inverters, has risen, and the SAR
+       register uses reset flip-flops only (yosys maps no set flip-flop to the RDY domain).
+     - rdy_width (decision, every corner, at least 0.7 ns: dfrtp_1's 0.47 ns at ss_100C_1v60 with a 0.1 ns
+       edge, plus 0.2 ns for the clock tree): 2.18, 1.43 and 1.01 ns at slow, typical and fast; the planted
+       fault short_ready_hold; tests/test_rtl.py.
+   * - L2
+     - The DAC settled only 0.2 to 0.5 ns before the next decision at ff, 1.62 V, 100 C and at fast, with a
+       logic delay shorter than the mapped path's.
+     - Serious
+     - The loop bench drives the DAC through the mapped cells (clkbuf_4, dfrtp_1, and2_1, buf_4, extracted from
+       the kit's layouts), and RDY's longer pulse leaves the DAC more time. The d_cosim output delay of the
+       whole-circuit benches follows the bench's path delay.
+     - loop_margin (loop, every corner, at least 0.5 ns): 2.43, 1.55 and 1.02 ns at slow, typical and fast;
+       LOOP_CROSSINGS.
+   * - L12
+     - Comparator offset (sigma 5.2 mV) moves the phase of both conversions, so the three-quarter code offset
+       failed for some parts: D1 - D2 stepped by two codes again, and a -61 uV offset took the slow linearity
+       from 0.64 to 1.40 LSB.
+     - Serious
+     - An eleventh decision on a half unit (two units in series on the n side, stepping down), with DIFF in half
+       codes; the three-quarter offset capacitor is gone. The middle node's parasitic makes the half step 0.45
+       to 0.47 of a code, which widens the half-code bound by at most 0.05 LSB.
+     - tests/test_charge_model.py (offset swept over one code: within 0.5 LSB, and within 0.54 LSB with a
+       0.6 fF middle node; without the half decision it reaches 0.95); the slow linearity repeated with an
+       offset source, LINEARITY_OFFSET.
+   * - L3
+     - A comparator that stops answering ends in DONE with codes that look valid.
+     - Serious
+     - ERR is set with DONE when the watchdog ended either conversion, and is cleared with DONE.
+     - tests/rtl/tb_rutherm_ctrl.sv (a comparator that stops after 0, 1, 5 and 9 decisions in each
+       polarity); the benches fail a record with ERR set.
+   * - L4
+     - The SAR register took any RDY while CONV was high: a stray RDY before CMP_EN counted as a decision, and a
+       late one after the watchdog changed the copied code.
+     - Minor
+     - The SAR register's enable is CMP_EN, and the code is copied only after the synchronised done flag or the
+       watchdog.
+     - tests/rtl/tb_rutherm_ctrl.sv (a stray RDY, and a late RDY 0 to 60 ns after the watchdog).
+   * - L5
+     - The bridge is on for 22 + TON CLK, not 21 + TON.
+     - Minor
+     - The port table gives 22 + TON CLK (14 to 29), the sample cycle included.
+     - tests/rtl/tb_rutherm_ctrl.sv (ENDA_HI high for 14, 22 and 29 CLK at TON = -8, 0 and +7).
+   * - L6
+     - TEST and TON were loaded into several flip-flops on one edge, so a change on that edge could split them.
+     - Minor
+     - They are loaded once, into one register, when the request is taken, and must be static from START to
+       DONE.
+     - tests/test_rtl.py (each TEST and TON bit reaches exactly one flip-flop in the mapped netlist);
+       tests/rtl/tb_rutherm_ctrl.sv (changes on and after the START edge).
+   * - L7
+     - RST_N during a conversion closes the bottom-plate gates and releases the DAC drivers at the same instant.
+     - Minor
+     - RESET_RUN
+     - The whole circuit at typical with RST_N low for 100 ns inside the first conversion, then a measurement
+       (benches/blocks/reset_conversion.sp, doc/block_runs.rst).
+   * - L8
+     - The decision bench ran at 1.0 V common mode, not the top plates' 0.5645 VDD.
+     - Minor
+     - The decision benches run at 0.5645 VDD.
+     - decision_time (2.07 ns at slow, extracted comparator) and the comparator configuration's row.
+   * - L9
+     - MOSFETs with m alone drew one finger's mismatch.
+     - Minor
+     - Matched multi-finger devices (the comparator's input pair, the sampler's switches, the bridge switches
+       and the test mux) have m = mult = n.
+     - A 24-sample comparator offset run (sigma 4.85 mV, -12.9 to +6.1 mV, schematic, typical;
+       doc/block_runs.rst); offset_spread.
+   * - L10
+     - The START rules were not written down: a START in the FINISH cycle lost the first DONE.
+     - Minor
+     - START is taken only while no measurement runs, from reset or DONE on; the port table says so.
+     - tests/rtl/tb_rutherm_ctrl.sv (START during a measurement, in the FINISH cycle and just after DONE).
+   * - L11
+     - Comments were rarely bare labels, groups repeated one note, the results table lacked units and limit
+       directions, and the result bits were named c, e and x.
+     - Minor
+     - Comments rewritten as labels with notes only on unusual sizes (the comparator, the DAC and the loop delay
+       first), whole-word result names (d1, d2, diff), and units with minimum or maximum in the README.
+     - Reading the files.
