@@ -37,10 +37,12 @@ d_cosim arguments in included files
    the d_cosim model's string arguments. Decks that the project runs itself (the linearity bench) now read their
    includes in and replace $ROOT in the text.
 
-Mixed-signal time step
-   A whole-circuit run with the maximum time step raised from 0.2 ns to 1 ns, to save CPU time, drove the bridge
-   end to 65 V and moved START by 90 ns. The analog solver stepped across the co-simulated logic's events. The
-   whole-circuit decks keep the 0.2 ns step.
+Records interpolated past the time step
+   A whole-circuit run with the largest time step raised from 0.2 ns to 1 ns, to save CPU time, recorded CLK at
+   155 V and START high 90 ns early, and its measurement failed. The simulation itself was sound: ngspice's
+   interp option, which resamples the record onto the print step, gives wrong values once the time step exceeds
+   that print step. The whole-circuit decks now write the simulator's own time points, and the measurement code
+   interpolates them.
 
 Blocks
 ------

@@ -7,13 +7,13 @@ Rutherm reset in the middle of a conversion, then a whole measurement
 .param test_level = 0
 .param treset = 1.8u
 .param tagain = 2.1u
-.options reltol=1e-4 interp
+.options reltol=1e-4
 
 vtest_mid test_mid 0 {vdd/2}
 rvinp test_mid VINP 5k
 rvinn test_mid VINN 5k
 
-.tran 0.2n 6u
+.tran 0.2n 6u 0 1n
 
 .control
 set wr_singlescale
