@@ -1,116 +1,388 @@
 Block runs
 ==========
 
-The decks in benches/blocks/ are run by hand, outside CI, at the corners and crossings that the specification's
-ranges allow. Their figures are recorded here. All are schematic simulations with the kit's models. "Slow" is
-ss, 1.62 V, 100 C with res and cap high, "fast" is ff, 1.98 V, 0 C with res and cap low.
+The decks in benches/blocks/ and the sign-off benches are run by hand, outside CI, at the corners and at the
+crossings that the specification's ranges allow, with
 
-Switch on-resistance (switch_ron.sp)
-------------------------------------
+    signoff sim benches/blocks/blocks.toml BENCH --corner NAME
 
-Worst value over inputs from 0.6 to 1.2 V with 5 mV across each path, ss, 1.62 V, res and cap high.
+Each was run once on the design of commits e2cc53b to 8ad8bcf (the cells did not change between them), with the
+comparator and the sampler extracted from their layouts and the other blocks as schematics, and the kit's models.
+The block runs at slow and cold and at fast and hot with low supply, except the DAC block, were made one commit
+earlier (31e0407), when the DAC's half unit sat on the p side; none of them switches it. Other exceptions are named
+where they occur.
 
-.. list-table::
+.. list-table:: Conditions
    :header-rows: 1
 
-   * - Path
-     - 0 C
+   * - Name
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - typical
+     - tt
+     - 1.8 V
+     - 25 C
+     - nominal
+   * - slow
+     - ss
+     - 1.62 V
      - 100 C
-     - Limit
-   * - Test mux, each of the six paths
-     - 231 Ohm
-     - 163 Ohm
-     - 300 Ohm
-   * - Sampler top switch
-     - 61.8 Ohm
-     - 60.7 Ohm
-     -
-   * - Sampling-only bottom gate (3584 units), time constant at cap high
-     - 219 Ohm, 3.91 ns
-     - 154 Ohm, 2.75 ns
-     - 5 ns
-   * - Unary bottom gate (64 units)
-     - 12.2 kOhm, 3.9 ns
-     - 7.9 kOhm, 2.5 ns
-     - 5 ns
-   * - B5 bottom gate
-     - 3.70 ns
-     - 2.35 ns
-     - 5 ns
+     - high
+   * - fast
+     - ff
+     - 1.98 V
+     - 0 C
+     - low
+   * - slow and cold
+     - ss
+     - 1.62 V
+     - 0 C
+     - high
+   * - fast and hot at low supply
+     - ff
+     - 1.62 V
+     - 100 C
+     - low
+   * - slow, passives low
+     - ss
+     - 1.62 V
+     - 100 C
+     - low
+   * - fast, passives high
+     - ff
+     - 1.98 V
+     - 0 C
+     - high
 
-Bridge (bridge_block.sp)
-------------------------
+Every block worked at every condition, and no row was missed, so no new row came from the crossings.
 
-R_ref from a DC replica is 10000.2 Ohm at typical, 50 C, 11710.8 Ohm at slow and 8330.2 Ohm at fast. The end
-switches at their operating current measure 7.54 Ohm (PMOS) and 6.88 Ohm (NMOS) at slow and 7.67 and 5.27 Ohm at
-ss, 1.62 V, 0 C, against 10 Ohm. A 1.3 us pulse with the full DAC load draws 1.08 times VDD^2 t_on/R_ref at
-typical. Sleep leakage of the bridge alone is 0.79 nW with both ends low and 0.35 nW with both high at typical,
-25 C; in the whole circuit the ends held high cost far more (see sleep in doc/design_review.rst, finding R13).
+Whole circuit
+-------------
 
-Sampler (sampler_block.sp)
---------------------------
-
-The top plates open about 31 ns before the bottoms. The charge-injection step when the tops open is common mode
-(1.99 and 2.01 mV at typical, 100 mV input) with a differential part of -23 uV, which is proportional to the
-input: a gain term of about -0.02 %. The test mux and the sampler add about 1.0 pF to the bridge node, so C_p
-with the 0.5 pF pad and the DAC's bottom-plate parasitics is above the 1 pF that the plan budgeted. The bridge
-settling row measures the time constant of the whole node, so it includes them.
-
-Comparator and loop delay (comparator_corners.sp, loopdelay.sp)
----------------------------------------------------------------
-
-Worst decision time at 1 mV and 0.1 mV, for common modes 0.8, 1.0 and 1.2 V:
+One conversion (benches/conversion.sp) and test mode at -150 and +150 mV (benches/testmode.sp) at each crossing.
 
 .. list-table::
    :header-rows: 1
 
    * - Condition
-     - 0.8 V
-     - 1.0 V
-     - 1.2 V
-     - Reset
-   * - Slow
-     - 1.59 / 1.71 ns
-     - 1.18 / 1.28 ns
-     - 1.08 / 1.18 ns
-     - 0.156 ns
-   * - Typical
-     - 1.03 / 1.11 ns
-     - 0.78 / 0.84 ns
-     - 0.71 / 0.78 ns
-     - 0.112 ns
-   * - Fast
-     - 0.67 / 0.72 ns
-     - 0.55 / 0.60 ns
-     - 0.52 / 0.56 ns
-     - 0.086 ns
-   * - ss, 1.62 V, 0 C
-     - 1.67 / 1.78 ns
-     - 1.13 / 1.23 ns
-     - 1.03 / 1.13 ns
-     - 0.159 ns
-   * - ff, 1.62 V, 100 C
-     - 0.89 / 0.97 ns
-     - 0.77 / 0.84 ns
-     - 0.74 / 0.81 ns
-     - 0.121 ns
+     - D1 - D2 against ideal (LSB, at most 2)
+     - Bridge on-time (tau, at least 9)
+     - Bridge energy ratio (0.9 to 1.3)
+     - Test mode at -150 / +150 mV (LSB, at most 2)
+     - Measurement time (us, at most 5)
+   * - slow and cold
+     - 0.60
+     - 9.99
+     - 1.07 to 1.13
+     - 0.009 / 0.009
+     - 3.82
+   * - fast and hot at low supply
+     - 0.15
+     - 17.7
+     - 0.95 to 1.00
+     - 0.009 / 0.009
+     - 3.70
+   * - slow, passives low
+     - 0.42
+     - 17.4
+     - 0.95 to 1.00
+     - 0.009 / 0.009
+     - 3.70
+   * - fast, passives high
+     - 0.11
+     - 10.4
+     - 1.07 to 1.13
+     - 0.197 / 0.197
+     - 3.69
 
-Every decision was correct, including 0.1 mV straight after a 10 mV decision of the other sign. Those figures
-were taken with 35 delay units; the decision times do not depend on them.
+Slow and cold is the thinnest case for the bridge's settling, 9.99 tau against the 9 of the row, with TON = +1 as
+the lever.
 
-The loop delay, with 56 units, from RDY falling to GO rising is 5.89 ns at slow, 6.85 ns at ss, 1.62 V, 0 C,
-3.46 ns at typical, 2.88 ns at ff, 1.62 V, 100 C and 2.25 ns at fast. GO falls 0.18 ns after RDY rises at slow, and
-a 0.25 ns RDY pulse empties the delay node as fully as a 0.5 ns one.
+Linearity with a comparator offset
+----------------------------------
 
-DAC with its sampler (cdac_block.sp)
-------------------------------------
+The three-quarter code offset that the half-code decision replaced could be defeated by a comparator offset of the
+right phase. The slow linearity run (signoff sim signoff/rutherm.toml linearity --corner slow) was repeated in a copy
+of the project whose cells/rutherm_core.sp puts a voltage source in series with the comparator's positive input. The
+phase that does most harm was taken from a floor-function model of the two conversions, fitted to the five nominal
+codes of each polarity: it predicts 0.41 LSB at no offset, as measured, and at most 0.64 LSB for a shift of 0.39 code
+(0.91 LSB over all fits that match the nominal codes, at shifts of 0.43 to 0.47 code).
 
-The largest step that a trial makes, four unary segments at once (512 codes), settles to within a quarter code
-of its final value 4.39 ns after the control edge at the logic output at slow, 3.77 ns at ss, 1.62 V, 0 C,
-2.55 ns at typical, 2.53 ns at ff, 1.62 V, 100 C and 1.64 ns at fast. The DAC's next decision comes one RDY pulse
-plus one loop delay after RDY rises, and its control edge one logic delay after it, so the margin is 1.1 ns at slow,
-2.7 ns at ss, 1.62 V, 0 C, 0.8 ns at typical and 0.5 ns at fast. At ff, 1.62 V, 100 C it is only about 0.2 ns with a
-0.4 ns logic delay. The gain from code 0 to 1023 is 0.992 to 0.995 of ideal (the top-plate parasitic), one LSB
-unit moves the input by 0.986 to 0.996 codes, and the offset capacitor shifts the codes by 0.67 to 0.71 of a
-code against the 0.75 of an ideal series pair, because its middle node carries about 1 fF of parasitic. The top
-plates sit at 0.564 to 0.567 VDD during the conversion.
+.. list-table::
+   :header-rows: 1
+
+   * - Offset source
+     - Corrected error at 0, 25, 50, 75, 100 C (LSB)
+     - Linearity (LSB, at most 2)
+   * - none
+     - -0.09, -0.36, 0, -0.40, -0.41
+     - 0.41
+   * - 157 uV (0.40 code)
+     - LINEARITY_157
+     - LINEARITY_157_WORST
+   * - 177 uV (0.45 code)
+     - LINEARITY_177
+     - LINEARITY_177_WORST
+
+Reset during a conversion
+-------------------------
+
+benches/blocks/reset_conversion.sp holds RST_N low for 100 ns from 1.8 us, inside the first conversion, and starts a
+new measurement at 2.1 us, at typical. The reset closes the bottom-plate gates as the DAC drivers let go, so for a
+few nanoseconds the drivers reach AP and AN: the supply current peaks at 15 mA and AP and AN jump to 0.73 and 0.80 V,
+then decay with the bridge off. The next measurement read D1 = 479, D2 = 541 and DIFF = -124 half codes, with ERR
+low, exactly the codes of a measurement without the reset, so the reset is not reordered.
+
+Comparator offset
+-----------------
+
+benches/blocks/comparator_offset.sp ramps the input through the loop-clocked comparator up and then down, at
+0.5645 VDD common mode, and takes the trip point as the mean of the two input levels at which the decision turns.
+Over 24 fixed-seed mismatch samples at typical (schematic comparator) the offset is -12.9 to +6.1 mV with a sigma
+of 4.85 mV. The drawn comparator adds 15 to 38 uV of its own. D1 - D2 cancels both.
+
+Comparator and decision
+-----------------------
+
+Decision time at 1 mV and 0.1 mV over common modes 0.8, 1.0 and 1.2 V (comparator_corners.sp), and the decision
+bench at 0.5645 VDD with the loop delay (decision.sp).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - 1 mV, 0.8 to 1.2 V (ns)
+     - 0.1 mV (ns)
+     - Reset (ns)
+     - Decision at 0.5645 VDD (ns)
+     - RDY high (ns, at least 0.7)
+   * - typical
+     - 1.22 to 1.64
+     - 1.33 to 1.75
+     - 0.18
+     - 1.25 to 1.30
+     - 1.43
+   * - slow
+     - 1.79 to 2.43
+     - 1.95 to 2.59
+     - 0.25
+     - 2.00 to 2.07
+     - 2.18
+   * - fast
+     - 0.90 to 1.13
+     - 0.97 to 1.20
+     - 0.14
+     - 0.88 to 0.92
+     - 1.01
+   * - slow and cold
+     - 1.78 to 2.62
+     - 1.97 to 2.76
+     - 0.26
+     - 2.01 to 2.08
+     - 1.52 to 2.07
+   * - fast and hot at low supply
+     - 1.25 to 1.46
+     - 1.39 to 1.57
+     - 0.19
+     - 1.30 to 1.35
+     - 1.68
+   * - slow, passives low
+     - 1.73 to 2.26
+     - 1.92 to 2.43
+     - 0.25
+     - 1.89 to 1.96
+     - 2.18
+   * - fast, passives high
+     - 0.93 to 1.21
+     - 1.00 to 1.29
+     - 0.14
+     - 0.92 to 0.96
+     - 1.01
+
+Every decision was correct, including 0.1 mV straight after a 10 mV decision of the other sign.
+
+Loop delay and loop margin
+--------------------------
+
+loopdelay.sp drives RDY with pulses of 4 and 2.5 ns. The loop bench (loop.sp) takes the DAC through its largest
+step after a decision, two unary segments up and then down, through the extracted kit cells of the mapped path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - RDY rise to GO fall (ns)
+     - RDY fall to GO rise (ns)
+     - RDY to DAC control (ns)
+     - Loop margin (ns, at least 0.5)
+   * - typical
+     - 1.23
+     - 3.47
+     - 0.88 to 0.97
+     - 1.55 to 1.62
+   * - slow
+     - 1.90
+     - 5.93
+     - 1.41 to 1.55
+     - 2.43 to 2.60
+   * - fast
+     - 0.86
+     - 2.20
+     - 0.63 to 0.69
+     - 1.02 to 1.08
+   * - slow and cold
+     - 1.78
+     - 6.88
+     - 1.49 to 1.67
+     - 3.71 to 3.92
+   * - fast and hot at low supply
+     - 1.47
+     - 2.86
+     - 0.88 to 0.96
+     - 1.27 to 1.34
+   * - slow, passives low
+     - 1.90
+     - 4.04
+     - 1.41 to 1.56
+     - 1.87 to 2.02
+   * - fast, passives high
+     - 0.86
+     - 3.26
+     - 0.63 to 0.69
+     - 1.37 to 1.44
+
+DAC with its sampler
+--------------------
+
+cdac_block.sp, with a 10-code input: gain from code 0 to 1023, one L unit, the half unit, and the settling of a
+four-segment (512-code) step to a quarter code after the control edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Gain
+     - L unit (codes)
+     - Half unit (codes)
+     - Settling (ns)
+     - Top plates over VDD
+   * - typical
+     - 0.993
+     - 0.997
+     - 0.464
+     - 2.57
+     - 0.566
+   * - slow
+     - 0.994
+     - 0.998
+     - 0.470
+     - 4.45
+     - 0.565
+   * - fast
+     - 0.991
+     - 0.992
+     - 0.456
+     - 1.63
+     - 0.567
+   * - slow and cold
+     - 0.994
+     - 0.998
+     - 0.471
+     - 3.79
+     - 0.565
+   * - fast and hot at low supply
+     - 0.991
+     - 0.993
+     - 0.453
+     - 2.55
+     - 0.567
+   * - slow, passives low
+     - 0.991
+     - 0.993
+     - 0.452
+     - 3.03
+     - 0.567
+   * - fast, passives high
+     - 0.994
+     - 0.997
+     - 0.472
+     - 2.44
+     - 0.565
+
+The gain below 1 is the top-plate parasitic, which moves no code. The half unit falls short of half a code because
+of the middle node's parasitic, most at cap low.
+
+Switches, bridge and sampler
+----------------------------
+
+switch_ron.sp takes the worst value over inputs from 0.6 to 1.2 V with 5 mV across each path; bridge_block.sp
+measures the references and the end switches at their operating current; sampler_block.sp times the top and bottom
+openings and the charge-injection step at a 100 mV input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Test mux path (Ohm, below 300)
+     - Top switch (Ohm)
+     - Bottom gate time constant, sampling-only / unary / B5 (ns, below 5)
+     - R_ref (kOhm)
+     - End switch high / low (Ohm, below 10)
+     - Injection step, differential (uV)
+   * - typical
+     - 94
+     - 48
+     - 1.58 / 1.37 / 1.23
+     - 9.87
+     - 5.9 / 4.7
+     - -23
+   * - slow
+     - 163
+     - 61
+     - 2.74 / 2.51 / 2.35
+     - 11.71
+     - 7.5 / 6.9
+     - -17
+   * - fast
+     - 52
+     - 42
+     - 0.88 / 0.75 / 0.66
+     - 8.33
+     - 5.3 / 3.6
+     - -13
+   * - slow and cold
+     - 231
+     - 62
+     - 3.91 / 3.88 / 3.70
+     - 11.08
+     - 7.7 / 5.3
+     - -9
+   * - fast and hot at low supply
+     - 99
+     - 54
+     - 1.66 / 1.35 / 1.17
+     - 8.80
+     - 6.7 / 6.1
+     - -32
+   * - slow, passives low
+     - 163
+     - 61
+     - 2.74 / 2.51 / 2.35
+     - 8.77
+     - 7.5 / 6.9
+     - -28
+   * - fast, passives high
+     - 52
+     - 42
+     - 0.88 / 0.75 / 0.66
+     - 11.12
+     - 5.3 / 3.6
+     - -8
+
+The top switches open 0.29 to 0.56 ns after SAMP_TOP, and the bottoms of the sampling-only segment open 0.01 to
+0.12 ns apart on their NMOS and PMOS halves. The injection step is common mode except for the few tens of microvolts
+shown, which is proportional to the input (a gain term of about -0.02 %). The sampler's own row, the worst
+bottom-plate time constant, is signed off on its extracted layout at every corner at 0 and 100 C
+(signoff/sampler.toml): 3.91 ns at slow and 0 C.
