@@ -162,7 +162,7 @@ Review of the first whole circuit
        the kit's layouts), and RDY's longer pulse leaves the DAC more time. The d_cosim output delay of the
        whole-circuit benches follows the bench's path delay.
      - loop_margin (loop, every corner, at least 0.5 ns): 2.43, 1.55 and 1.02 ns at slow, typical and fast;
-       LOOP_CROSSINGS.
+       the crossings of doc/block_runs.rst, 1.27 ns at worst (ff, 1.62 V, 100 C, res and cap low).
    * - L12
      - Comparator offset (sigma 5.2 mV) moves the phase of both conversions, so the three-quarter code offset
        failed for some parts: D1 - D2 stepped by two codes again, and a -61 uV offset took the slow linearity
@@ -202,7 +202,8 @@ Review of the first whole circuit
    * - L7
      - RST_N during a conversion closes the bottom-plate gates and releases the DAC drivers at the same instant.
      - Minor
-     - RESET_RUN
+     - None: the overlap draws a 15 mA spike for a few nanoseconds and moves AP and AN with the bridge off, and
+       the next measurement samples afresh, reading exactly the codes of a run without the reset.
      - The whole circuit at typical with RST_N low for 100 ns inside the first conversion, then a measurement
        (benches/blocks/reset_conversion.sp, doc/block_runs.rst).
    * - L8
