@@ -1,7 +1,7 @@
 PYTHON ?= python3
 YOSYS ?= yosys
 
-.PHONY: all rtl layout setup measure test clean
+.PHONY: all rtl layout pictures setup measure test clean
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = comparator sampler
@@ -28,6 +28,12 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
 	test -s $@
+
+# the layout pictures in doc/ are made from the built GDS
+pictures: $(LAYOUTS:%=doc/%.png)
+
+doc/%.png: build/layout/%.gds layout/render.py
+	$(PYTHON) layout/render.py $*
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt

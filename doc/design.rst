@@ -88,6 +88,8 @@ between two tracks of one net, so that no third net couples to one side only. Th
 sampler is 126.2 x 12.5 um with 473 fF of wiring. Its p and n halves mirror each other about the top switches, which
 share one gate bar, and each segment's transmission gate sits under its pin on the DAC edge.
 
+The pictures below are made from the built layouts by layout/render.py (make pictures).
+
 .. image:: comparator.png
    :width: 30%
 
