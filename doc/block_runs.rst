@@ -108,7 +108,9 @@ right phase. The slow linearity run (signoff sim signoff/rutherm.toml linearity 
 of the project whose cells/rutherm_core.sp puts a voltage source in series with the comparator's positive input. The
 phase that does most harm was taken from a floor-function model of the two conversions, fitted to the five nominal
 codes of each polarity: it predicts 0.41 LSB at no offset, as measured, and at most 0.64 LSB for a shift of 0.39 code
-(0.91 LSB over all fits that match the nominal codes, at shifts of 0.43 to 0.47 code).
+(0.91 LSB over all fits that match the nominal codes, at shifts of 0.43 to 0.47 code). Both shifts were run. Only the
+50 C point moved, by half a code, and the linearity stayed at 0.41 LSB; the model's worst cases were not reached.
+Before the half-code decision, a -61 uV source had taken the same run from 0.64 to 1.40 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -120,11 +122,11 @@ codes of each polarity: it predicts 0.41 LSB at no offset, as measured, and at m
      - -0.09, -0.36, 0, -0.40, -0.41
      - 0.41
    * - 157 uV (0.40 code)
-     - LINEARITY_157
-     - LINEARITY_157_WORST
+     - 0.41, 0.14, 0, 0.10, 0.09
+     - 0.41
    * - 177 uV (0.45 code)
-     - LINEARITY_177
-     - LINEARITY_177_WORST
+     - 0.41, 0.14, 0, 0.10, 0.09
+     - 0.41
 
 Reset during a conversion
 -------------------------

@@ -173,7 +173,7 @@ Review of the first whole circuit
        to 0.47 of a code, which widens the half-code bound by at most 0.05 LSB.
      - tests/test_charge_model.py (offset swept over one code: within 0.5 LSB, and within 0.54 LSB with a
        0.6 fF middle node; without the half decision it reaches 0.95); the slow linearity repeated with an
-       offset source, LINEARITY_OFFSET.
+       offset source of 157 and 177 uV (0.40 and 0.45 code), 0.41 LSB as without it (doc/block_runs.rst).
    * - L3
      - A comparator that stops answering ends in DONE with codes that look valid.
      - Serious
