@@ -8,9 +8,9 @@ one polarity (D1) and then reversed (D2), so D1 - D2 doubles the signal and canc
 injection of everything after the bridge. Bridge and DAC both work from VDD, so the code is ratiometric and no
 voltage reference is needed.
 
-The figures below are from schematic simulations with the kit's models: block figures from the decks in
-benches/blocks/ (recorded in doc/block_runs.rst), whole-circuit figures from the sign-off benches (the results
-table of the README).
+The figures below are from simulations with the kit's models, with the comparator and the sampler extracted from
+their layouts and the other blocks as schematics: block figures from the decks in benches/blocks/ (recorded in
+doc/block_runs.rst), whole-circuit figures from the sign-off benches (the results table of the README).
 
 Bridge
 ------

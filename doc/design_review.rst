@@ -161,7 +161,7 @@ Review of the first whole circuit
      - The loop bench drives the DAC through the mapped cells (clkbuf_4, dfrtp_1, and2_1, buf_4, extracted from
        the kit's layouts), and RDY's longer pulse leaves the DAC more time. The d_cosim output delay of the
        whole-circuit benches follows the bench's path delay.
-     - loop_margin (loop, every corner, at least 0.5 ns): 2.43, 1.55 and 1.02 ns at slow, typical and fast;
+     - loop_margin (loop, every corner, at least 0.5 ns): 2.44, 1.56 and 1.02 ns at slow, typical and fast;
        the crossings of doc/block_runs.rst, 1.27 ns at worst (ff, 1.62 V, 100 C, res and cap low).
    * - L12
      - Comparator offset (sigma 5.2 mV) moves the phase of both conversions, so the three-quarter code offset

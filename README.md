@@ -23,7 +23,7 @@ the block runs at the corners and crossings, and doc/failures.rst the design fai
 
 ## Results
 
-The figures are those of the sign-off benches in the CI run of `make test` on a clean clone (commit CI_COMMIT).
+The figures are those of the sign-off benches in the CI run of `make test` on a clean clone (commit 38259d2).
 They come from ngspice 45 with the sky130A models, junction areas on every MOSFET, the comparator and the sampler
 extracted from their layouts (capacitance only), and estimated wire loads on the other blocks, which are
 schematics. The whole-circuit rows simulate every analog block as transistors with the logic in d_cosim; the
@@ -31,10 +31,33 @@ decision rows simulate the comparator and its loop delay with their loads, and t
 comparator and loop delay with the mapped logic path. Corners: typical (tt, 1.8 V, 25 C), slow (ss, 1.62 V,
 100 C, res and cap high), fast (ff, 1.98 V, 0 C, res and cap low).
 
-RESULTS_TABLE
+| Row | Limit | Unit | Typical | Slow | Fast | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| D1 - D2 against ideal, uncorrected | at most 2 | LSB | 0.01 | 0.28 | 0.09 | mixed | conversion |
+| D1 - D2 against ideal at 0 to 100 C, after correction at 50 C | at most 2 | LSB | 0.21 | 0.41 | 0.24 | mixed | linearity |
+| Span of D1 - D2 from 0 to 100 C | | codes | 235.5 | 234.5 | 234.5 | mixed | linearity |
+| Measurement time, START to DONE | at most 5 | us | 3.69 | 3.82 | 3.69 | mixed | linearity |
+| Bridge on-time over tau | at least 9 | tau | 14.3 | 9.58 | 20.1 | mixed | conversion |
+| Bridge energy over VDD^2 t_on/R_ref | 0.9 to 1.3 | | 1.02 to 1.07 | 1.04 to 1.11 | 0.98 to 1.02 | mixed | conversion |
+| Sigma of D1 - D2 at 50 C, 24 mismatch samples | at most 4 | LSB | 1.71 | | | mixed | conversion |
+| Energy per measurement | at most 1.5 | nJ | 1.27 (1.01 transistors, 0.26 logic estimate) | | | mixed | conversion |
+| Test mode, (D1 - D2)/2 against ideal, five inputs within +/-150 mV | at most 2 | LSB | 0.17 | 0.16 | 0.20 | mixed | testmode |
+| Comparator decision at 1 mV, with the loop delay | at most 4 | ns | | 2.07 | | mixed | decision |
+| Comparator decision at 1 mV, comparator alone (comparator.toml) | at most 4 | ns | 1.28 | 2.04 | 0.90 | extracted | decision |
+| Worst bottom-plate time constant, 0 and 100 C (sampler.toml, project) | at most 5 | ns | 1.27 | 3.91 | 0.60 | extracted | sampler_tau |
+| DEC settled before RDY (project) | at least 0 | ns | 0.24 | 0.36 | 0.18 | mixed | decision |
+| RDY high pulse (project) | at least 0.7 | ns | 1.43 | 2.18 | 1.01 | mixed | decision |
+| DAC settled before the next decision (project) | at least 0.5 | ns | 1.56 | 2.44 | 1.02 | mixed | loop |
+| Sleep power, 25 C (stretch) | at most 20 | nW | 12.1 (9.9 analog, 2.2 logic estimate) | | | mixed | sleep |
+| Rate (stretch, unmet) | at least 400 | kS/s | 271 | | | mixed | conversion |
 
-Rows marked "project" are the project's own, beside the specification's. The noise, model agreement, logic bench
-and flow rows are not built yet; they, and the unmet rate, stand in signoff/pending with their reasons.
+Rows marked "project" are the project's own, beside the specification's. In the source column, "extracted" is a
+figure from a drawn block's extracted layout alone, and "mixed" one from a bench that simulates the extracted
+comparator and sampler (those of them it holds) with the other blocks as schematics. signoff labels such figures
+"met on the schematic", because the bridge, test mux, DAC and loop delay are not drawn. The RDY row's limit is
+sky130_fd_sc_hd__dfrtp_1's minimum clock pulse, 0.47 ns at ss_100C_1v60 with a 0.1 ns edge (its Liberty), plus 0.2
+ns for the clock tree; the SAR register maps to reset flip-flops only. The noise, model agreement, logic bench and
+flow rows are not built yet; they, and the unmet rate, stand in signoff/pending with their reasons.
 
 The logic draws no current in d_cosim. Its energy and leakage are estimated from the registers that yosys maps and
 the clock edges of the run, with sky130_fd_sc_hd__dfrtp_1 figures from the kit's typical Liberty and the same again
@@ -82,4 +105,9 @@ The specification names scipy too; nothing imports it, so it is not installed. .
 `make test` prints signoff/pending at its end. benches/blocks/blocks.toml runs the block benches by hand
 (doc/block_runs.rst); CI does not run it.
 
-CI_TIMING
+One .ci/run on a clean clone of commit 38259d2, with an empty HOME and the 8 cores of the development machine, took
+3579 s of wall time and 412 CPU minutes (user plus sys), almost all of it in the 58 whole-circuit simulations of
+signoff/rutherm.toml at about 6.5 CPU minutes each. That is over the 180 CPU minutes that CI aims at, and on a
+2-core machine it would take about 3.5 hours. The same development machine took 457 s of CPU for one whole-circuit
+conversion of the design before the extracted blocks went in, where 153 s had been recorded for such a run on an
+earlier machine, so the figure depends strongly on the machine; it has not been measured elsewhere.
