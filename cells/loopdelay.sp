@@ -5,7 +5,7 @@ xep enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xen enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ready hold
-* two long inverters delay the rise of rdy_d, which holds RDY high for 0.9 ns (fast) to 2.1 ns (slow) instead of
+* two long inverters delay the rise of rdy_d, which holds RDY high for 1.0 ns (fast) to 2.2 ns (slow) instead of
 * 0.2 to 0.3 ns, because the SAR flip-flops need a 0.47 ns clock pulse at ss_100C_1v60 and the clock tree narrows it
 xh1p rdy1 RDY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.2 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xh1n rdy1 RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
