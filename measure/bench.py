@@ -26,6 +26,7 @@ def codes(data, vdd):
         raise MeasureError("ERR is set with DONE: the watchdog ended a conversion")
     return start, done, code1, code2, difference / 2
 
+
 def report(figures, stream=sys.stdout):
     for name, value in figures.items():
         for item in (value if isinstance(value, list) else [value]):

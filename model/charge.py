@@ -75,8 +75,8 @@ class Converter:
             load, coupling = self.series_coupling(upper, lower)
             total += load
             charge += load * vdd
-            sampled = SAMPLED_LEVEL[name] * vdd
-            drive += coupling * (series_levels.get(name, sampled) - sampled)
+            held = SAMPLED_LEVEL[name] * vdd
+            drive += coupling * (series_levels.get(name, held) - held)
         return (charge + drive) / total
 
     def convert(self, ap, an, vdd, parasitic_p_f=0.0, parasitic_n_f=0.0, comparator_offset=0.0):
