@@ -8,7 +8,8 @@ plan, C1 to C4 from the second, and L1 to L12 from the review of the first whole
 "conversion", "linearity", "testmode", "decision", "loop" and "sleep" are the sign-off benches of
 signoff/rutherm.toml, and "comparator" and "sampler" the configurations of the drawn blocks; block runs are the
 hand-run decks in benches/blocks/, recorded in doc/block_runs.rst. Figures of the L rows come from the extracted
-comparator and sampler with the other blocks as schematics, unless a row says otherwise.
+comparator and sampler with the other blocks as schematics, unless a row says otherwise; those of sign-off rows are
+from the CI run of commit 38259d2, the others from the block runs.
 
 .. list-table::
    :header-rows: 1

@@ -54,6 +54,13 @@ RDY narrower than the flip-flops' clock pulse
    RDY delayed by two long inverters has risen, and the SAR register uses reset flip-flops only. RDY is 1.0 ns
    (fast) to 2.2 ns (slow) wide with the extracted comparator.
 
+Half unit losing charge at its middle node
+   The first half unit, two units in series on the p side stepping up from VSS, measured 0.25 of a code at ff,
+   1.62 V, 100 C (DAC block run) instead of about 0.46. Its middle node, held at VDD while sampling, was driven
+   above VDD when the unit was tried and lost charge through the junction of its PMOS reset switch, most when hot.
+   The half unit moved to the n side and steps down from VDD, so its middle node only falls; it now measures 0.45
+   to 0.47 of a code at every corner and crossing.
+
 Crossing wires in the comparator layout
    The first extracted comparator decided +1 for an input of -1 mV at every corner. Each crossing pair of tracks
    (latp and latn, decp and decn, DEC and decb, q and qb) had only one of its nets beside a third net, so CLK
@@ -127,6 +134,15 @@ Enumerated state in a conditional
 
 Testbenches
 -----------
+
+Decision bench too short for the extracted comparator
+   At slow the decision bench lost its RDY-width figure: the extracted comparator decides in 2.07 ns instead of
+   1.30 ns, and RDY had not fallen after the second decision when the 32 ns run ended. The run is 40 ns long.
+
+Loop-delay block bench pulses shorter than the hold
+   The loop-delay block bench drove RDY with 0.5 and 0.25 ns pulses, shorter than the new ready hold, so GO never
+   fell and its measurements found nothing. The pulses are 4 and 2.5 ns, longer than the hold at every corner, as
+   the comparator's own RDY is by construction.
 
 Half-code bit unseen
    The logic testbench passed with DIFF missing its half-code bit, because with inputs x and -x and no comparator
