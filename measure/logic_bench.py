@@ -1,9 +1,4 @@
-"""The logic bench and the reset bench (benches/logic/) in Icarus, around the logic and the model's analog part.
-
-Prints failures (checks that failed) and unknown_outputs (outputs X or Z once RST_N has been low), summed over
-both benches. Every failed check is listed on stderr. A compile error, a crash or a missing or garbled summary
-ends the run with an error.
-"""
+"""The logic bench and the reset bench of benches/logic/ in Icarus, with their counts summed over both."""
 import os
 import re
 import shutil
@@ -32,10 +27,10 @@ def tool(name):
     return path
 
 
-def build(top, work, sources=SOURCES, folder=FOLDER):
+def build(top, work):
     image = Path(work) / f"{top}.vvp"
-    run = subprocess.run([tool("iverilog"), "-g2012", "-s", top, "-I", str(folder), "-o", str(image),
-                          *map(str, sources), str(folder / f"{top}.sv")], capture_output=True, text=True)
+    run = subprocess.run([tool("iverilog"), "-g2012", "-s", top, "-I", str(FOLDER), "-o", str(image),
+                          *map(str, SOURCES), str(FOLDER / f"{top}.sv")], capture_output=True, text=True)
     if run.returncode != 0 or not image.exists():
         raise BenchError(f"{top} does not compile:\n{run.stdout}{run.stderr}")
     return image
