@@ -137,7 +137,7 @@ module rutherm_analog (
   end
 
   // top plates, each at VDD over its 4096 sampled units while sampling
-  // At a zero trial the n side has its 511 switched units at VDD and the p side none, so the thresholds lie at
+  // at a zero trial the n side has its 511 switched units at VDD and the p side none, so the thresholds lie at
   // 2 D + h = 1022 + 8192 (V_AP - V_AN) / VDD. That is the code offset of the design, and D1 - D2 cancels it.
   function automatic real comparator_input();
     real high_p, high_n, top_p, top_n;
@@ -148,7 +148,7 @@ module rutherm_analog (
     return top_n - top_p;
   endfunction
 
-  // comparator, armed by CMP_EN with RDY low, and kept trial on DEC = 1
+  // comparator, armed by CMP_EN with RDY low; a trial is kept on DEC = 1
   int decisions = 0;
 
   always @(posedge conv) decisions = 0;

@@ -1,6 +1,3 @@
-// shared by the logic bench and the reset bench: the logic with the model's analog part, the checks and the
-// measurement tasks
-
   localparam real PERIOD = 62.5;
   localparam int LIMIT = 120;
   localparam real SAME_LEVEL = 1.0e-5;

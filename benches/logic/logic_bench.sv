@@ -57,6 +57,11 @@ module logic_bench;
         @(posedge cmp_en);
         #20.0;
       end
+      6: begin
+        // a second edge before the first is taken
+        @(posedge clk);
+        #3.0;
+      end
       default: begin
         // the FINISH cycle, between the second conversion's copy and DONE
         @(posedge conv);
@@ -168,10 +173,29 @@ module logic_bench;
     check_codes("TON changed during the track", 11, 11, 1'b0);
     check_sequence("TON changed during the track");
 
+    // TEST and TON are taken on the third CLK edge after START
+    begin_measurement(1'b0, 0, "TON changed after START");
+    #1.0;
+    ton = 4'd5;
+    expect_trim = 5;
+    wait_done("TON changed after START");
+    check_codes("TON changed after START", 11, 11, 1'b0);
+    check_sequence("TON changed after START");
+
+    analog.vdiff = 0.0444;
+    begin_measurement(1'b0, 0, "TEST raised after START");
+    #1.0;
+    test = 1'b1;
+    expect_test = 1'b1;
+    wait_done("TEST raised after START");
+    check_codes("TEST raised after START", 11, 11, 1'b0);
+    check_sequence("TEST raised after START");
+    test = 1'b0;
+
     // START while a measurement runs and in the FINISH cycle is ignored
     measure(1'b0, 0, "reference for START during a measurement");
     undisturbed = done_time - start_time;
-    for (int point = 0; point <= 6; point++)
+    for (int point = 0; point <= 7; point++)
       measure_disturbed(point, $sformatf("START during the measurement, point %0d", point));
 
     // START from the edge on which DONE rises is taken
