@@ -6,7 +6,7 @@ Rutherm conversion: one double-sided measurement at the corner's temperature
 .param test_level = 0
 .param treset = 1
 .param tagain = 2
-.options reltol=1e-4
+.options reltol=1e-3
 
 * test pins idle at mid supply behind their 5 kOhm legs
 vtest_mid test_mid 0 {vdd/2}
@@ -17,7 +17,7 @@ rvinn test_mid VINN 5k
 irref 0 rref_top 50u
 xrref rref_top 0 0 rutherm_rref
 
-.tran 0.2n 4.2u 0 1n
+.tran 0.2n 4.2u 0 5n
 
 .control
 set wr_singlescale

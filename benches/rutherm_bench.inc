@@ -28,10 +28,10 @@ xcore VDD VDDB 0 SNS SNSB VINP VINN
 + DAC_U1 DAC_U2 DAC_U3 DAC_U4 DAC_U5 DAC_U6 DAC_U7 DAC_B5 DAC_B4 DAC_B3 DAC_B2 DAC_B1 DAC_B0 DAC_LSB DAC_HALF
 + RDY DEC rutherm_core
 
-* sensor: 10 kOhm at 50 C, 0.17 %/C, behind its pads
-rsensor SNS sensor_low rsensor r=10k
+* sensor behind its pads
+.include $ROOT/benches/sensor.inc
+rsensor SNS sensor_low rsensor r={r_sensor_50}
 vsensor sensor_low SNSB 0
-.model rsensor r(tnom=50 tc1=1.7e-3)
 cpad_sns SNS 0 0.5p
 cpad_snsb SNSB 0 0.5p
 

@@ -1,0 +1,77 @@
+import pytest
+
+from measure import model_agreement
+from measure.waveform import MeasureError
+
+TEMPERATURES = model_agreement.TEMPERATURES
+
+
+def law_values(r50=10e3, tc1=5.5e-4, tc2=1.2e-6, sensor_tc1=1.7e-3):
+    values = {}
+    for t in TEMPERATURES:
+        rise = t - 50
+        values[f"r_ref_{t}"] = [r50 * (1 + tc1 * rise + tc2 * rise ** 2)]
+        values[f"r_sensor_{t}"] = [10e3 * (1 + sensor_tc1 * rise)]
+    return values
+
+
+def test_resistor_laws_are_recovered():
+    law, residual, _, _ = model_agreement.resistor_laws(law_values())
+    assert law["r_ref_50"] == pytest.approx(10e3, rel=1e-9)
+    assert law["ref_tc1"] == pytest.approx(5.5e-4, rel=1e-6)
+    assert law["ref_tc2"] == pytest.approx(1.2e-6, rel=1e-6)
+    assert law["sensor_tc1"] == pytest.approx(1.7e-3, rel=1e-9)
+    assert residual < 1e-12
+
+
+def test_resistor_laws_see_a_doubled_coefficient():
+    law, _, _, _ = model_agreement.resistor_laws(law_values(tc1=1.1e-3))
+    assert law["ref_tc1"] == pytest.approx(1.1e-3, rel=1e-6)
+
+
+def test_negative_replica_fails():
+    values = law_values()
+    values["r_ref_75"] = [-1.0]
+    with pytest.raises(MeasureError):
+        model_agreement.resistor_laws(values)
+
+
+def test_echoed_reads_exact_counts():
+    text = "junk\nr_a = 1.5\nr_a = 2e3\nr_b = -4\n"
+    assert model_agreement.echoed(text, {"r_a": 2, "r_b": 1}) == {"r_a": [1.5, 2000.0], "r_b": [-4.0]}
+
+
+@pytest.mark.parametrize("text", ["r_a = 1.5\n", "r_a = 1.5\nr_a = 2\nr_a = 3\n", "r_a = 1.5\nr_a = nan(x)\n",
+                                  ""])
+def test_echoed_missing_extra_or_garbled_fails(text):
+    with pytest.raises(MeasureError):
+        model_agreement.echoed(text, {"r_a": 2})
+
+
+def test_agreement_is_the_worst_temperature_in_either_order():
+    model = {0: -130.5, 25: -61.5, 50: 0.0, 75: 55.5, 100: 105.0}
+    transistors = {0: -131.0, 25: -61.5, 50: 0.0, 75: 57.0, 100: 105.0}
+    assert model_agreement.agreement(model, transistors) == pytest.approx(1.5)
+    assert model_agreement.agreement(transistors, model) == pytest.approx(1.5)
+
+
+def test_agreement_needs_the_same_temperatures():
+    with pytest.raises(MeasureError):
+        model_agreement.agreement({0: 1.0, 25: 2.0}, {0: 1.0})
+
+
+def test_ideal_differences_follow_the_bridge():
+    parameters = {"r_sensor_50": 10e3, "sensor_tc1": 1.7e-3, "r_ref_50": 10e3, "ref_tc1": 0.0, "ref_tc2": 0.0}
+    ideals = model_agreement.ideal_differences(parameters)
+    assert ideals[50] == pytest.approx(0.0, abs=1e-9)
+    # 0.17 %/C against a flat reference: 8192 (1.085/2.085 - 0.5) at 100 C
+    assert ideals[100] == pytest.approx(8192 * (1.085 / 2.085 - 0.5), rel=1e-9)
+    assert ideals[0] < 0 < ideals[100]
+
+
+def test_mismatch_deck_needs_the_switch_line():
+    with pytest.raises(MeasureError):
+        model_agreement.mismatch_deck("* header\n", "", 25)
+    deck = model_agreement.mismatch_deck(".param MC_MM_SWITCH=0\n", "", 25, count=3)
+    assert ".param MC_MM_SWITCH=1" in deck
+    assert deck.count("rutherm_rref") == 3
