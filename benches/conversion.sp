@@ -17,6 +17,9 @@ rvinn test_mid VINN 5k
 irref 0 rref_top 50u
 xrref rref_top 0 0 rutherm_rref
 
+* only what the record needs is kept, which takes about a quarter off the run time
+.save v(vdd) v(start) v(clk) v(ready_toggle) v(done_bit) v(d1_code) v(d2_code) v(diff_code) v(err_bit)
++ v(sns) v(xcore.vn) v(xcore.xbridge.enda) v(snsb) v(samp_top) v(q_vdd) v(q_vddb) i(vsensor) v(rref_top)
 .tran 0.2n 4.2u 0 5n
 
 .control

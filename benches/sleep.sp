@@ -12,6 +12,7 @@ Rutherm sleep: supply current after reset, clock stopped, no measurement
 rvinp VINP 0 5k
 rvinn VINN 0 5k
 
+.save v(vdd) i(vdd) i(vddb)
 .tran 1n 3u
 
 .control

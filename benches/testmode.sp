@@ -14,6 +14,7 @@ vtest_n test_n 0 pwl(0 {vdd/2} 20n {vdd/2} 21n {vdd/2-vdiff/2})
 rvinp test_p VINP 5k
 rvinn test_n VINN 5k
 
+.save v(vdd) v(start) v(done_bit) v(d1_code) v(d2_code) v(diff_code) v(err_bit) v(test_p) v(test_n)
 .tran 0.2n 4.2u 0 5n
 
 .control

@@ -388,3 +388,45 @@ The top switches open 0.29 to 0.56 ns after SAMP_TOP, and the bottoms of the sam
 shown, which is proportional to the input (a gain term of about -0.02 %). The sampler's own row, the worst
 bottom-plate time constant, is signed off on its extracted layout at every corner at 0 and 100 C
 (signoff/sampler.toml): 3.91 ns at slow and 0 C.
+
+Simulator settings of the whole-circuit decks
+---------------------------------------------
+
+The conversion and test-mode decks run with reltol = 1e-3 and a largest time step of 5 ns, and save only the nodes
+that their records use. One typical conversion of commit 4104354 (comparator and sampler extracted) was run four
+ways by hand in ngspice, one thread each. The comparator input 1.5 ns before each of the 22 RDY edges was compared
+with the run at reltol = 1e-4 and 1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Time points
+     - CPU time (s)
+     - Largest change of the comparator input (uV)
+     - Codes
+   * - reltol 1e-4, step up to 1 ns, every node saved
+     - 16692
+     - 238
+     - reference
+     - D1 479, D2 541
+   * - reltol 1e-3, step up to 1 ns, every node saved
+     - 9967
+     - 185
+     - 1.2
+     - equal
+   * - reltol 1e-3, step up to 5 ns, every node saved
+     - 7058
+     - 138
+     - 1.1
+     - equal
+   * - reltol 1e-3, step up to 5 ns, 22 nodes saved
+     - 7058
+     - 99
+     - 1.1 (same run)
+     - equal
+
+A change of 1.2 uV is 0.003 LSB. The bridge time constants moved by less than 0.05 % and the transistor energy by
+0.03 %. The first conversion's RDY edges came 0.4 ns earlier at reltol = 1e-3, the second's within 0.08 ns. With
+no limit on the step, the same deck took 323 s and 25947 time points, and Gear integration took 180 s, so neither
+was kept. The decision and loop decks, whose figures are edge times, stay at reltol = 1e-4.
