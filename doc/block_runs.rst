@@ -423,7 +423,7 @@ with the run at reltol = 1e-4 and 1 ns.
    * - reltol 1e-3, step up to 5 ns, 22 nodes saved
      - 7058
      - 99
-     - 1.1 (same run)
+     - 1.1, as without the .save line
      - equal
 
 A change of 1.2 uV is 0.003 LSB. The bridge time constants moved by less than 0.05 % and the transistor energy by
