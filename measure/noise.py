@@ -1,0 +1,409 @@
+"""Noise bench: an estimate of the rms noise of D1 - D2 without oversampling, at the corner.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an
+estimate. The comparator is frozen at the point of its integration where the decision is made and its input noise
+comes from .noise there, over the integration window. The sampled noise comes from .noise of the sampling network
+while it tracks the bridge. The model of the whole interface then adds both to its conversions.
+"""
+import math
+import os
+import re
+import string
+import subprocess
+import sys
+
+import numpy as np
+
+from measure.waveform import MeasureError, crossing, crossings, read_wrdata
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECKS = os.path.join(ROOT, "benches", "noise")
+BOLTZMANN = 1.380649e-23
+CODES = 4096
+
+# the latch nodes have begun to fall once they are this far below their peak
+LATCH_DROOP = 0.05
+# the integration window opens as the integration nodes fall through VDD less this
+WINDOW_START = 0.01
+# the two sampling instants of one measurement are 27 CLK cycles apart at 16 MHz
+SAMPLE_SPACING = 27 / 16e6
+# band of the integration where the input noise and gain are read as white and integrating
+WHITE_BAND = (1e8, 1e9)
+# a reference within this factor of 4kTR is taken as noisy
+RESISTOR_TOLERANCE = 2.0
+REFERENCE_CURRENT = 50e-6
+
+PRINTED = re.compile(r"^\s*(\S+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
+
+
+def thermal(temperature):
+    return BOLTZMANN * (temperature + 273.15)
+
+
+def figure(name, value, note):
+    print(f"{name} = {value:.6g}  (estimate: {note})")
+
+
+def compose_deck(template, header, netlist, temperature=None, values=None):
+    """Deck from a template in benches/noise, its placeholders filled, with the sign-off header and netlist."""
+    body = string.Template(template).substitute(values or {})
+    title, _, rest = body.partition("\n")
+    lines = [title, header]
+    if temperature is not None:
+        lines.append(f".temp {temperature}")
+    lines += [netlist, rest]
+    return "\n".join(lines)
+
+
+def run_deck(folder, name, header, netlist, temperature=None, values=None):
+    """Run benches/noise/NAME.sp in a folder of its own and return its log; an ngspice error fails the run."""
+    with open(os.path.join(DECKS, f"{name}.sp")) as handle:
+        deck = compose_deck(handle.read(), header, netlist, temperature, values)
+    run_folder = os.path.join(folder, name)
+    os.makedirs(run_folder, exist_ok=True)
+    with open(os.path.join(run_folder, "run.sp"), "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(run_folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+    log_path = os.path.join(run_folder, "run.log")
+    with open(log_path, "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, OMP_NUM_THREADS="1")).returncode
+    with open(log_path) as handle:
+        text = handle.read()
+    if status != 0:
+        raise MeasureError(f"ngspice failed on {name} (exit {status}); see {log_path}")
+    errors = [line.strip() for line in text.splitlines() if ERROR.match(line)]
+    if errors:
+        raise MeasureError(f"ngspice reported an error on {name}: {errors[0]}; see {log_path}")
+    return run_folder, text
+
+
+def read_printed(text, names):
+    """Values that ngspice's print wrote as 'name = value', looked up without regard to case."""
+    values = {}
+    for line in text.splitlines():
+        found = PRINTED.match(line)
+        if found:
+            values[found.group(1).lower()] = float(found.group(2))
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise MeasureError(f"ngspice printed no value for {', '.join(missing)}")
+    result = {name: values[name.lower()] for name in names}
+    if not all(math.isfinite(value) for value in result.values()):
+        raise MeasureError("ngspice printed a value that is not finite")
+    return result
+
+
+def read_spectrum(path, columns):
+    """Columns of a table that ngspice's wrdata wrote from a noise or ac plot, frequency first."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+    if len(lines) < 4:
+        raise MeasureError(f"{path}: fewer than three frequencies")
+    names = [name.lower() for name in lines[0]]
+    if names[0] != "frequency":
+        raise MeasureError(f"{path}: the first column is {names[0]!r}, not frequency")
+    try:
+        table = np.array([[float(field) for field in fields] for fields in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} columns")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if table[0, 0] <= 0 or np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: frequencies are not positive and rising")
+    data = {name: table[:, index] for index, name in enumerate(names)}
+    missing = [name for name in columns if name.lower() not in data]
+    if missing:
+        raise MeasureError(f"{path}: missing column(s) {', '.join(missing)}")
+    return data
+
+
+def band_variance(frequency, density, window=None, spacing=None, points=20000):
+    """Variance of a noise of one-sided density (V/sqrt(Hz)) as one sample of D1 - D2 sees it.
+
+    A window integrates the noise over that many seconds and is normalised to unit gain at dc, so white noise
+    gives density^2 / (2 window). A spacing weights each frequency by the difference of two samples that far
+    apart, halved (1 - cos 2 pi f spacing), which cancels what is slow and leaves white noise as it is. The
+    density is interpolated in log-log between the points of the sweep, and above the sweep it is taken to fall
+    as 1/f^2 without a window, or to stay flat under one.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if frequency.size < 2 or frequency.shape != power.shape or np.any(power <= 0):
+        raise MeasureError("a noise spectrum needs two or more frequencies with positive density")
+    edges = np.geomspace(frequency[0], frequency[-1], points + 1)
+    middle = np.sqrt(edges[:-1] * edges[1:])
+    level = np.exp(np.interp(np.log(middle), np.log(frequency), np.log(power)))
+    width = np.diff(edges)
+    if spacing:
+        phase = 2 * math.pi * spacing
+        width = width - (np.sin(phase * edges[1:]) - np.sin(phase * edges[:-1])) / phase
+    if window:
+        level = level * np.sinc(middle * window) ** 2
+        tail = power[-1] / (2 * math.pi ** 2 * window ** 2 * frequency[-1])
+    else:
+        tail = power[-1] * frequency[-1]
+    return float(np.sum(level * width) + tail)
+
+
+def band_median(frequency, values, band=WHITE_BAND):
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"the sweep has fewer than two points in {band[0]:.3g} to {band[1]:.3g} Hz")
+    return float(np.median(values[inside]))
+
+
+def subcircuit(netlist, name):
+    """Device lines of one subcircuit, continuations joined."""
+    lines, inside = [], False
+    for raw in netlist.splitlines():
+        line = raw.strip()
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+        elif inside and words[0] == ".ends":
+            return lines
+        elif inside and line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif inside and not line.startswith("*"):
+            lines.append(line)
+    raise MeasureError(f"the netlist has no complete subcircuit {name}")
+
+
+def parameters(words):
+    return {key.lower(): value for key, _, value in (word.partition("=") for word in words if "=" in word)}
+
+
+def pair_devices(netlist):
+    """Input devices of the comparator by side, as ngspice names them inside instance xcmp."""
+    sides = {"inp": [], "inn": []}
+    for line in subcircuit(netlist, "comparator"):
+        words = line.split()
+        if len(words) >= 6 and words[0][0] in "xX" and words[5].lower() == "sky130_fd_pr__nfet_01v8_lvt":
+            gate = words[2].lower()
+            if gate in sides:
+                sides[gate].append(f"m.xcmp.{words[0].lower()}.msky130_fd_pr__nfet_01v8_lvt")
+    if not sides["inp"] or len(sides["inp"]) != len(sides["inn"]):
+        raise MeasureError("the comparator has no matched lvt input pair on INP and INN")
+    return sides
+
+
+def hold_point(data, vdd):
+    """Where the comparator decides, from a transient of one integration.
+
+    The decision point is where the latch nodes have fallen LATCH_DROOP below their peak after GO rises, so the
+    latch NMOS carry the integration current on. The window runs from the integration nodes' fall through VDD
+    less WINDOW_START to that point.
+    """
+    time = data["time"]
+    go_rise = crossing(time, data["v(go)"], vdd / 2, "rise", name="GO")
+    integration = (data["v(xcmp.intp)"] + data["v(xcmp.intn)"]) / 2
+    latch = (data["v(xcmp.latp)"] + data["v(xcmp.latn)"]) / 2
+    after = np.nonzero(time > go_rise)[0]
+    if after.size < 3:
+        raise MeasureError("the record ends at the GO edge")
+    peak = after[np.argmax(latch[after])]
+    level = latch[peak] - LATCH_DROOP
+    decision = crossing(time, latch, level, "fall", after=time[peak], name="latch common mode")
+    starts = crossings(time, integration, vdd - WINDOW_START, "fall")
+    starts = starts[(starts > go_rise) & (starts < decision)]
+    if starts.size == 0:
+        raise MeasureError("the integration nodes never fall from VDD before the decision point")
+    window = decision - float(starts[-1])
+    integration_level = float(np.interp(decision, time, integration))
+    if not 10e-12 < window < 2e-9 or not 0 < integration_level < vdd - WINDOW_START:
+        raise MeasureError(f"no integration: a {window * 1e12:.3g} ps window down to {integration_level:.3g} V")
+    gain = abs(float(np.interp(decision, time, data["v(xcmp.intp)"] - data["v(xcmp.intn)"]))) / 1e-3
+    return {"decision": decision, "window": window, "integration_level": integration_level,
+            "latch_level": float(np.interp(decision, time, latch)), "gain": gain}
+
+
+def comparator_noise(folder, header, netlist, vdd, temperature):
+    """Input-referred rms noise of one comparator decision (V), with the operating point behind it.
+
+    .noise runs on the comparator held at its decision point, and the input noise is integrated over the
+    measured window (noise bandwidth 1/(2 window) for white noise), so this is an estimate.
+    """
+    run_folder, _ = run_deck(folder, "comparator_integration", header, netlist)
+    point = hold_point(read_wrdata(os.path.join(run_folder, "integration.dat"),
+                                   ("v(go)", "v(xcmp.intp)", "v(xcmp.intn)", "v(xcmp.latp)", "v(xcmp.latn)")), vdd)
+
+    sides = pair_devices(netlist)
+    devices = sides["inp"] + sides["inn"]
+    probes = [f"@{device}[{quantity}]" for device in devices for quantity in ("gm", "id")]
+    values = {"integration_level": f"{point['integration_level']:.6g}", "latch_level": f"{point['latch_level']:.6g}",
+              "pair_probes": " ".join(probes)}
+    run_folder, log = run_deck(folder, "comparator_hold", header, netlist, values=values)
+
+    holds = ["i(vhold_intp)", "i(vhold_intn)", "i(vhold_latp)", "i(vhold_latn)"]
+    shares = [f"inoise_total.{device}" for device in devices]
+    printed = read_printed(log, holds + probes + ["inoise_total"] + shares)
+    gm = sum(printed[f"@{device}[gm]"] for device in devices)
+    drain = sum(printed[f"@{device}[id]"] for device in devices)
+    # the hold sources feed the pair, directly and through the latch nmos
+    current = -(printed["i(vhold_intp)"] + printed["i(vhold_intn)"] + printed["i(vhold_latp)"]
+                + printed["i(vhold_latn)"]) / 2
+    if gm <= 0 or drain <= 0 or current <= 0:
+        raise MeasureError(f"the input pair is off at the decision point (gm {gm:.3g} S, {current:.3g} A a side)")
+    share = sum(printed[name] ** 2 for name in shares) / printed["inoise_total"] ** 2
+
+    spectrum = read_spectrum(os.path.join(run_folder, "comparator_noise.dat"), ("inoise_spectrum",))
+    variance = band_variance(spectrum["frequency"], spectrum["inoise_spectrum"], window=point["window"],
+                             spacing=SAMPLE_SPACING)
+    density = band_median(spectrum["frequency"], spectrum["inoise_spectrum"])
+
+    # an integrating node has gain gm / (j w C) whatever its leak, so C / gm is the imaginary part of 1 / gain
+    gain = read_spectrum(os.path.join(run_folder, "comparator_gain.dat"), ("gain_real", "gain_imag"))
+    inverse = 1 / (gain["gain_real"] + 1j * gain["gain_imag"])
+    gm_over_c = band_median(gain["frequency"], 2 * math.pi * gain["frequency"] / np.abs(inverse.imag))
+    gm_over_id = gm / drain
+    # channel noise of the pair over that of a long device, 8kT / gm a pair
+    excess = share * density ** 2 * gm_over_id * current / (8 * thermal(temperature))
+    return dict(point, rms=math.sqrt(variance), density=density, gm_over_id=gm_over_id, current=current,
+                capacitance=gm_over_id * current / gm_over_c, pair_share=share, excess=excess)
+
+
+def dac_branches(netlist):
+    """Capacitor branches on each top plate of the DAC: (node on the far side, units), and the unit's size."""
+    branches = {"TOPP": [], "TOPN": []}
+    sizes = set()
+    for line in subcircuit(netlist, "cdac"):
+        words = line.split()
+        if len(words) < 4 or words[3].lower() != "sky130_fd_pr__cap_mim_m3_1":
+            continue
+        ends = [word.upper() for word in words[1:3]]
+        top = next((end for end in ends if end in branches), None)
+        if top is None:
+            continue
+        other = words[1] if ends[1] == top else words[2]
+        options = parameters(words[4:])
+        branches[top].append((other, int(options.get("m", "1"))))
+        sizes.add((options.get("w"), options.get("l")))
+    if not branches["TOPP"] or not branches["TOPN"] or len(sizes) != 1:
+        raise MeasureError("the DAC has no array of equal units on TOPP and TOPN")
+    return branches, sizes.pop()
+
+
+def held_voltage(top, branches, ports):
+    """Expression for the top plate less the capacitance-weighted far sides, the voltage of the held charge."""
+    total = sum(units for _, units in branches)
+    terms = []
+    for node, units in branches:
+        name = node.upper() if node.upper() in ports else f"xdac.{node}"
+        terms.append(f"{units}*v({name})")
+    return f"v({top})-({'+'.join(terms)})/{total}"
+
+
+def ktc_noise(folder, header, netlist, temperature):
+    """Sampled rms noise of one DAC side (V), against kT/C, and the references' noise against 4kTR.
+
+    .noise runs on the bridge, test mux, sampler, DAC and comparator tracking the bridge, and the difference of
+    the two sides' held voltages is integrated over frequency. A reference that makes no noise fails the bench.
+    """
+    branches, (width, length) = dac_branches(netlist)
+    words = next(line.split() for line in netlist.splitlines() if line.lower().startswith(".subckt cdac "))
+    ports = {word.upper() for word in words[2:]}
+    units = sum(count for _, count in branches["TOPP"])
+    values = {"unit_width": width, "unit_length": length, "units": units,
+              "held_p": held_voltage("TOPP", branches["TOPP"], ports),
+              "held_n": held_voltage("TOPN", branches["TOPN"], ports)}
+    run_folder, log = run_deck(folder, "sampling", header, netlist, values=values)
+    printed = read_printed(log, ["v(rref_top)", "v(vn)", "units_f"])
+
+    # the sides are independent, so each has half the variance of their difference
+    spectrum = read_spectrum(os.path.join(run_folder, "held.dat"), ("onoise_spectrum",))
+    variance = band_variance(spectrum["frequency"], spectrum["onoise_spectrum"], spacing=SAMPLE_SPACING) / 2
+    capacitance = printed["units_f"]
+    kt = thermal(temperature)
+
+    reference = printed["v(rref_top)"] / REFERENCE_CURRENT
+    densities = {}
+    for name in ("rref", "bridge_vn"):
+        spectrum = read_spectrum(os.path.join(run_folder, f"{name}.dat"), ("onoise_spectrum",))
+        densities[name] = float(np.median(spectrum["onoise_spectrum"]))
+    # vn sits between two references, each with a switch of a few ohms at its far end
+    ratios = {"rref": densities["rref"] / math.sqrt(4 * kt * reference),
+              "bridge_vn": densities["bridge_vn"] / math.sqrt(4 * kt * reference / 2)}
+    for name, ratio in ratios.items():
+        if not 1 / RESISTOR_TOLERANCE < ratio < RESISTOR_TOLERANCE:
+            raise MeasureError(f"the poly references are not making thermal noise: {name} density is {ratio:.3g} "
+                               f"times 4kTR")
+    return {"rms": math.sqrt(variance), "capacitance": capacitance, "ktc": math.sqrt(kt / capacitance),
+            "reference": reference, "rref_ratio": ratios["rref"], "bridge_ratio": ratios["bridge_vn"],
+            "vn": printed["v(vn)"]}
+
+
+def code_difference(log, vdd):
+    printed = read_printed(log, ["v(sns1)", "v(vn1)", "v(sns2)", "v(vn2)"])
+    first = printed["v(sns1)"] - printed["v(vn1)"]
+    second = printed["v(sns2)"] - printed["v(vn2)"]
+    return CODES * (first - second) / vdd
+
+
+def code_slope(folder, header, netlist, vdd, temperature, step=1.0):
+    """D1 - D2 of the bridge alone at the corner temperature and its slope in codes per C."""
+    codes = []
+    for offset in (-step / 2, step / 2):
+        name = "bridge_slope"
+        _, log = run_deck(os.path.join(folder, f"at_{offset:+.1f}c"), name, header, netlist,
+                          temperature=temperature + offset)
+        codes.append(code_difference(log, vdd))
+    slope = (codes[1] - codes[0]) / step
+    if slope <= 0:
+        raise MeasureError(f"D1 - D2 of the bridge falls with temperature ({slope:.3g} codes per C)")
+    return (codes[0] + codes[1]) / 2, slope
+
+
+def environment():
+    folder = os.environ["SIGNOFF_DIR"]
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        netlist = handle.read()
+    return folder, header, netlist, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+
+
+def main():
+    folder, header, netlist, vdd, temperature = environment()
+    lsb = vdd / CODES
+
+    comparator = comparator_noise(folder, header, netlist, vdd, temperature)
+    note = "frozen .noise at the decision point"
+    figure("comparator_uv", comparator["rms"] * 1e6, f"{note}, over the integration window")
+    figure("comparator_density_nv", comparator["density"] * 1e9, f"{note}, input-referred, 0.1 to 1 GHz")
+    figure("comparator_window_ps", comparator["window"] * 1e12, "transient of one integration")
+    figure("comparator_hold_v", comparator["integration_level"], "integration nodes at the decision point")
+    figure("pair_gm_over_id", comparator["gm_over_id"], f"{note}")
+    figure("pair_current_ua", comparator["current"] * 1e6, f"{note}, one side")
+    figure("integration_cap_ff", comparator["capacitance"] * 1e15, f"{note}, from gm and the integrating gain")
+    figure("pair_noise_share", comparator["pair_share"], f"{note}, 0.1 to 1 GHz")
+    figure("pair_excess_noise", comparator["excess"], f"{note}, pair density over 8kT/gm")
+
+    sampled = ktc_noise(folder, header, netlist, temperature)
+    note = ".noise of the tracking network"
+    figure("ktc_uv", sampled["rms"] * 1e6, f"{note}, one side, over frequency")
+    figure("ktc_ideal_uv", sampled["ktc"] * 1e6, "kT/C of one side's DAC units")
+    figure("ktc_ratio", sampled["rms"] / sampled["ktc"], f"{note} over kT/C")
+    figure("rref_noise_ratio", sampled["rref_ratio"], "replica reference density over 4kTR")
+    figure("bridge_noise_ratio", sampled["bridge_ratio"], "bridge node VN density over 4kT R_ref/2")
+
+    code, slope = code_slope(folder, header, netlist, vdd, temperature)
+    figure("code_slope", slope, "D1 - D2 of the bridge alone, codes per C")
+    figure("comparator_lsb", comparator["rms"] / lsb, "one decision, in LSB at the corner's VDD")
+    figure("ktc_lsb", sampled["rms"] / lsb, "one side, in LSB at the corner's VDD")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, OSError, ValueError) as error:
+        sys.exit(f"noise: {error}")
