@@ -15,6 +15,7 @@ import sys
 import numpy as np
 
 from measure.waveform import MeasureError, crossing, crossings, read_wrdata
+from model import simulate
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "noise")
@@ -32,6 +33,10 @@ WHITE_BAND = (1e8, 1e9)
 # a reference within this factor of 4kTR is taken as noisy
 RESISTOR_TOLERANCE = 2.0
 REFERENCE_CURRENT = 50e-6
+# model runs: inputs over one code of D1 - D2, measurements at each, from fixed seeds
+INPUTS = 16
+MEASUREMENTS = 128
+SEED = 1
 
 PRINTED = re.compile(r"^\s*(\S+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
@@ -236,40 +241,48 @@ def comparator_noise(folder, header, netlist, vdd, temperature):
     run_folder, _ = run_deck(folder, "comparator_integration", header, netlist)
     point = hold_point(read_wrdata(os.path.join(run_folder, "integration.dat"),
                                    ("v(go)", "v(xcmp.intp)", "v(xcmp.intn)", "v(xcmp.latp)", "v(xcmp.latn)")), vdd)
-
-    sides = pair_devices(netlist)
-    devices = sides["inp"] + sides["inn"]
-    probes = [f"@{device}[{quantity}]" for device in devices for quantity in ("gm", "id")]
+    devices = pair_devices(netlist)
     values = {"integration_level": f"{point['integration_level']:.6g}", "latch_level": f"{point['latch_level']:.6g}",
-              "pair_probes": " ".join(probes)}
+              "pair_probes": " ".join(pair_probes(devices))}
     run_folder, log = run_deck(folder, "comparator_hold", header, netlist, values=values)
+    return dict(point, **held_comparator(run_folder, log, devices, point["window"], temperature))
 
+
+def pair_probes(devices):
+    return [f"@{device}[{quantity}]" for side in ("inp", "inn") for device in devices[side]
+            for quantity in ("gm", "id")]
+
+
+def held_comparator(run_folder, log, devices, window, temperature):
+    """Figures of the held comparator from its log and its noise and gain tables in run_folder."""
+    names = devices["inp"] + devices["inn"]
     holds = ["i(vhold_intp)", "i(vhold_intn)", "i(vhold_latp)", "i(vhold_latn)"]
-    shares = [f"inoise_total.{device}" for device in devices]
-    printed = read_printed(log, holds + probes + ["inoise_total"] + shares)
-    gm = sum(printed[f"@{device}[gm]"] for device in devices)
-    drain = sum(printed[f"@{device}[id]"] for device in devices)
+    shares = [f"inoise_total.{device}" for device in names]
+    printed = read_printed(log, holds + pair_probes(devices) + ["inoise_total"] + shares)
+    gm = sum(printed[f"@{device}[gm]"] for device in names)
+    drain = sum(printed[f"@{device}[id]"] for device in names)
     # the hold sources feed the pair, directly and through the latch nmos
-    current = -(printed["i(vhold_intp)"] + printed["i(vhold_intn)"] + printed["i(vhold_latp)"]
-                + printed["i(vhold_latn)"]) / 2
+    current = -sum(printed[name] for name in holds) / 2
     if gm <= 0 or drain <= 0 or current <= 0:
         raise MeasureError(f"the input pair is off at the decision point (gm {gm:.3g} S, {current:.3g} A a side)")
     share = sum(printed[name] ** 2 for name in shares) / printed["inoise_total"] ** 2
 
     spectrum = read_spectrum(os.path.join(run_folder, "comparator_noise.dat"), ("inoise_spectrum",))
-    variance = band_variance(spectrum["frequency"], spectrum["inoise_spectrum"], window=point["window"],
+    variance = band_variance(spectrum["frequency"], spectrum["inoise_spectrum"], window=window,
                              spacing=SAMPLE_SPACING)
     density = band_median(spectrum["frequency"], spectrum["inoise_spectrum"])
 
     # an integrating node has gain gm / (j w C) whatever its leak, so C / gm is the imaginary part of 1 / gain
     gain = read_spectrum(os.path.join(run_folder, "comparator_gain.dat"), ("gain_real", "gain_imag"))
     inverse = 1 / (gain["gain_real"] + 1j * gain["gain_imag"])
+    if np.any(inverse.imag == 0):
+        raise MeasureError("the integration nodes do not integrate: the gain has no imaginary part")
     gm_over_c = band_median(gain["frequency"], 2 * math.pi * gain["frequency"] / np.abs(inverse.imag))
     gm_over_id = gm / drain
     # channel noise of the pair over that of a long device, 8kT / gm a pair
     excess = share * density ** 2 * gm_over_id * current / (8 * thermal(temperature))
-    return dict(point, rms=math.sqrt(variance), density=density, gm_over_id=gm_over_id, current=current,
-                capacitance=gm_over_id * current / gm_over_c, pair_share=share, excess=excess)
+    return {"rms": math.sqrt(variance), "density": density, "gm_over_id": gm_over_id, "current": current,
+            "capacitance": gm_over_id * current / gm_over_c, "pair_share": share, "excess": excess}
 
 
 def dac_branches(netlist):
@@ -312,18 +325,23 @@ def ktc_noise(folder, header, netlist, temperature):
     branches, (width, length) = dac_branches(netlist)
     words = next(line.split() for line in netlist.splitlines() if line.lower().startswith(".subckt cdac "))
     ports = {word.upper() for word in words[2:]}
-    units = sum(count for _, count in branches["TOPP"])
-    values = {"unit_width": width, "unit_length": length, "units": units,
+    values = {"unit_width": width, "unit_length": length, "units": sum(count for _, count in branches["TOPP"]),
               "held_p": held_voltage("TOPP", branches["TOPP"], ports),
               "held_n": held_voltage("TOPN", branches["TOPN"], ports)}
     run_folder, log = run_deck(folder, "sampling", header, netlist, values=values)
-    printed = read_printed(log, ["v(rref_top)", "v(vn)", "units_f"])
+    return tracking_network(run_folder, log, temperature)
 
+
+def tracking_network(run_folder, log, temperature):
+    """Figures of the tracking network from its log and its noise tables in run_folder."""
+    printed = read_printed(log, ["v(rref_top)", "units_f"])
     # the sides are independent, so each has half the variance of their difference
     spectrum = read_spectrum(os.path.join(run_folder, "held.dat"), ("onoise_spectrum",))
     variance = band_variance(spectrum["frequency"], spectrum["onoise_spectrum"], spacing=SAMPLE_SPACING) / 2
     capacitance = printed["units_f"]
     kt = thermal(temperature)
+    if capacitance <= 0:
+        raise MeasureError(f"the DAC units measure {capacitance:.3g} F")
 
     reference = printed["v(rref_top)"] / REFERENCE_CURRENT
     densities = {}
@@ -338,8 +356,7 @@ def ktc_noise(folder, header, netlist, temperature):
             raise MeasureError(f"the poly references are not making thermal noise: {name} density is {ratio:.3g} "
                                f"times 4kTR")
     return {"rms": math.sqrt(variance), "capacitance": capacitance, "ktc": math.sqrt(kt / capacitance),
-            "reference": reference, "rref_ratio": ratios["rref"], "bridge_ratio": ratios["bridge_vn"],
-            "vn": printed["v(vn)"]}
+            "reference": reference, "rref_ratio": ratios["rref"], "bridge_ratio": ratios["bridge_vn"]}
 
 
 def code_difference(log, vdd):
@@ -363,6 +380,44 @@ def code_slope(folder, header, netlist, vdd, temperature, step=1.0):
     return (codes[0] + codes[1]) / 2, slope
 
 
+def spread(temperature, slope, inputs):
+    """Temperatures that move D1 - D2 evenly over one code about the corner's, so quantization is averaged."""
+    return [temperature + (index + 0.5 - inputs / 2) / (inputs * slope) for index in range(inputs)]
+
+
+def differences(results):
+    """D1 - D2 of each measurement in codes, from DIFF in half codes."""
+    if not results or any(result["err"] for result in results):
+        raise MeasureError("the model ended a conversion by its watchdog, or measured nothing")
+    return np.array([result["diff"] / 2 for result in results], dtype=float)
+
+
+def combine(measure, parameters, temperature, slope, comparator, ktc, inputs=INPUTS, count=MEASUREMENTS):
+    """rms of D1 - D2 in LSB from the model, in total and from each source alone.
+
+    measure(parameters, count) runs the model. The ideal D1 - D2 is a ramp of the given slope through the mean of
+    the noise-free codes over the spread of inputs. Quantization is the rms of the noise-free codes about that
+    ramp, each noise alone the rms about it with only that noise on, and the total the rms with both.
+    """
+    temperatures = spread(temperature, slope, inputs)
+    quiet = np.array([differences(measure(dict(parameters, temp=value), 1))[0] for value in temperatures])
+    ramp = slope * (np.array(temperatures) - temperature)
+    ideal = ramp + quiet.mean() - ramp.mean()
+
+    sources = {"comparator": {"comparator_noise": comparator}, "ktc": {"ktc_noise": ktc},
+               "total": {"comparator_noise": comparator, "ktc_noise": ktc}}
+    figures = {"quantization": float(np.sqrt(np.mean((quiet - ideal) ** 2)))}
+    for name, noise in sources.items():
+        errors = []
+        for index, value in enumerate(temperatures):
+            codes = differences(measure(dict(parameters, temp=value, seed=SEED + index, **noise), count))
+            if codes.size != count:
+                raise MeasureError(f"the model gave {codes.size} measurements for {count}")
+            errors.append(codes - ideal[index])
+        figures[name] = float(np.sqrt(np.mean(np.concatenate(errors) ** 2)))
+    return figures
+
+
 def environment():
     folder = os.environ["SIGNOFF_DIR"]
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
@@ -374,15 +429,14 @@ def environment():
 
 def main():
     folder, header, netlist, vdd, temperature = environment()
-    lsb = vdd / CODES
 
     comparator = comparator_noise(folder, header, netlist, vdd, temperature)
     note = "frozen .noise at the decision point"
-    figure("comparator_uv", comparator["rms"] * 1e6, f"{note}, over the integration window")
+    figure("comparator_uv", comparator["rms"] * 1e6, f"{note}, input-referred over the integration window")
     figure("comparator_density_nv", comparator["density"] * 1e9, f"{note}, input-referred, 0.1 to 1 GHz")
     figure("comparator_window_ps", comparator["window"] * 1e12, "transient of one integration")
     figure("comparator_hold_v", comparator["integration_level"], "integration nodes at the decision point")
-    figure("pair_gm_over_id", comparator["gm_over_id"], f"{note}")
+    figure("pair_gm_over_id", comparator["gm_over_id"], note)
     figure("pair_current_ua", comparator["current"] * 1e6, f"{note}, one side")
     figure("integration_cap_ff", comparator["capacitance"] * 1e15, f"{note}, from gm and the integrating gain")
     figure("pair_noise_share", comparator["pair_share"], f"{note}, 0.1 to 1 GHz")
@@ -396,14 +450,23 @@ def main():
     figure("rref_noise_ratio", sampled["rref_ratio"], "replica reference density over 4kTR")
     figure("bridge_noise_ratio", sampled["bridge_ratio"], "bridge node VN density over 4kT R_ref/2")
 
-    code, slope = code_slope(folder, header, netlist, vdd, temperature)
+    _, slope = code_slope(folder, header, netlist, vdd, temperature)
     figure("code_slope", slope, "D1 - D2 of the bridge alone, codes per C")
-    figure("comparator_lsb", comparator["rms"] / lsb, "one decision, in LSB at the corner's VDD")
-    figure("ktc_lsb", sampled["rms"] / lsb, "one side, in LSB at the corner's VDD")
+
+    # the references keep the model's law, which moves D1 - D2 at res high or low but not its noise
+    model = simulate.Model(os.path.join(folder, "model"))
+    parameters = {"vdd": vdd, "c_dac": sampled["capacitance"]}
+    parts = combine(model.measure, parameters, temperature, slope, comparator["rms"], sampled["rms"])
+    note = f"model, {INPUTS} inputs over one code, {MEASUREMENTS} measurements each"
+    figure("quantization_lsb", parts["quantization"], f"{note}, noise-free codes about the ideal")
+    figure("comparator_lsb", parts["comparator"], f"{note}, comparator noise alone, with quantization")
+    figure("ktc_lsb", parts["ktc"], f"{note}, kT/C alone, with quantization")
+    figure("rms_lsb", parts["total"], f"{note}, both noises with quantization")
+    figure("rms_mk", parts["total"] / slope * 1e3, f"{note}, at the bridge's slope")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, KeyError, OSError, ValueError) as error:
+    except (MeasureError, simulate.ModelError, KeyError, OSError, ValueError) as error:
         sys.exit(f"noise: {error}")
