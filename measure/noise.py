@@ -267,19 +267,29 @@ def held_comparator(run_folder, log, devices, window, temperature):
         raise MeasureError(f"the input pair is off at the decision point (gm {gm:.3g} S, {current:.3g} A a side)")
     share = sum(printed[name] ** 2 for name in shares) / printed["inoise_total"] ** 2
 
-    spectrum = read_spectrum(os.path.join(run_folder, "comparator_noise.dat"), ("inoise_spectrum",))
+    spectrum = read_spectrum(os.path.join(run_folder, "comparator_noise.dat"),
+                             ("inoise_spectrum", "onoise_spectrum"))
     variance = band_variance(spectrum["frequency"], spectrum["inoise_spectrum"], window=window,
                              spacing=SAMPLE_SPACING)
     density = band_median(spectrum["frequency"], spectrum["inoise_spectrum"])
 
-    # an integrating node has gain gm / (j w C) whatever its leak, so C / gm is the imaginary part of 1 / gain
+    # .noise must refer its output to the same differential input that the ac gain is taken from
     gain = read_spectrum(os.path.join(run_folder, "comparator_gain.dat"), ("gain_real", "gain_imag"))
-    inverse = 1 / (gain["gain_real"] + 1j * gain["gain_imag"])
+    response = gain["gain_real"] + 1j * gain["gain_imag"]
+    if np.any(response == 0):
+        raise MeasureError("the integration nodes have no gain from the input")
+    magnitude = np.exp(np.interp(np.log(spectrum["frequency"]), np.log(gain["frequency"]), np.log(np.abs(response))))
+    referred = band_median(spectrum["frequency"], spectrum["onoise_spectrum"] / spectrum["inoise_spectrum"] / magnitude)
+    if not 0.99 < referred < 1.01:
+        raise MeasureError(f".noise refers its output through {referred:.4g} times the ac gain, not through it")
+
+    # an integrating node has gain gm / (j w C) whatever its leak, so C / gm is the imaginary part of 1 / gain
+    inverse = 1 / response
     if np.any(inverse.imag == 0):
         raise MeasureError("the integration nodes do not integrate: the gain has no imaginary part")
     gm_over_c = band_median(gain["frequency"], 2 * math.pi * gain["frequency"] / np.abs(inverse.imag))
     gm_over_id = gm / drain
-    # channel noise of the pair over that of a long device, 8kT / gm a pair
+    # the pair's share of the input density over 8kT / gm, which a noise factor of one would give
     excess = share * density ** 2 * gm_over_id * current / (8 * thermal(temperature))
     return {"rms": math.sqrt(variance), "density": density, "gm_over_id": gm_over_id, "current": current,
             "capacitance": gm_over_id * current / gm_over_c, "pair_share": share, "excess": excess}
@@ -311,6 +321,8 @@ def held_voltage(top, branches, ports):
     total = sum(units for _, units in branches)
     terms = []
     for node, units in branches:
+        if node.upper() == "VSS":
+            continue
         name = node.upper() if node.upper() in ports else f"xdac.{node}"
         terms.append(f"{units}*v({name})")
     return f"v({top})-({'+'.join(terms)})/{total}"
@@ -367,17 +379,16 @@ def code_difference(log, vdd):
 
 
 def code_slope(folder, header, netlist, vdd, temperature, step=1.0):
-    """D1 - D2 of the bridge alone at the corner temperature and its slope in codes per C."""
+    """Slope of D1 - D2 in codes per C, from the bridge alone step apart about the corner temperature."""
     codes = []
     for offset in (-step / 2, step / 2):
-        name = "bridge_slope"
-        _, log = run_deck(os.path.join(folder, f"at_{offset:+.1f}c"), name, header, netlist,
+        _, log = run_deck(os.path.join(folder, f"at_{offset:+.1f}c"), "bridge_slope", header, netlist,
                           temperature=temperature + offset)
         codes.append(code_difference(log, vdd))
     slope = (codes[1] - codes[0]) / step
     if slope <= 0:
         raise MeasureError(f"D1 - D2 of the bridge falls with temperature ({slope:.3g} codes per C)")
-    return (codes[0] + codes[1]) / 2, slope
+    return slope
 
 
 def spread(temperature, slope, inputs):
@@ -450,7 +461,7 @@ def main():
     figure("rref_noise_ratio", sampled["rref_ratio"], "replica reference density over 4kTR")
     figure("bridge_noise_ratio", sampled["bridge_ratio"], "bridge node VN density over 4kT R_ref/2")
 
-    _, slope = code_slope(folder, header, netlist, vdd, temperature)
+    slope = code_slope(folder, header, netlist, vdd, temperature)
     figure("code_slope", slope, "D1 - D2 of the bridge alone, codes per C")
 
     # the references keep the model's law, which moves D1 - D2 at res high or low but not its noise

@@ -1,14 +1,18 @@
 import math
+import os
 import subprocess
 
 import numpy as np
 import pytest
 
 from measure import noise
-from measure.waveform import MeasureError
+from measure.waveform import MeasureError, read_wrdata
 
 FREQUENCY = np.geomspace(1e3, 1e11, 161)
 KT = noise.thermal(25.0)
+# tables and printed lines of the typical run with the extracted comparator and sampler (signoff sim, noise bench,
+# --corner typical --samples 0), cut to the lines that the bench reads and the integration to 0.9 to 1.6 ns
+CASE = os.path.join(os.path.dirname(__file__), "cases", "noise_typical")
 
 
 def write_table(path, columns):
@@ -176,11 +180,15 @@ def test_comparator_that_never_integrates_fails():
 DEVICES = {"inp": ["m.xcmp.x10.msky130_fd_pr__nfet_01v8_lvt"], "inn": ["m.xcmp.x18.msky130_fd_pr__nfet_01v8_lvt"]}
 
 
-def held_files(folder, density=3e-9, gain=10.0, gm_over_c=5e10, leak=4e9, hold=-500e-6):
-    write_table(folder / "comparator_noise.dat", {"frequency": FREQUENCY, "inoise_spectrum": np.full(161, density),
-                                                 "onoise_spectrum": np.full(161, density * gain)})
+def held_files(folder, density=3e-9, gain=1.0, gm_over_c=5e10, leak=4e9, hold=-500e-6):
+    """Tables and log of a held comparator; gain scales the output noise against the ac gain."""
+    def integrator(frequency):
+        return gm_over_c / (leak + 2j * math.pi * frequency)
+    write_table(folder / "comparator_noise.dat", {
+        "frequency": FREQUENCY, "inoise_spectrum": np.full(161, density),
+        "onoise_spectrum": density * gain * np.abs(integrator(FREQUENCY))})
     frequency = np.geomspace(1e6, 1e10, 81)
-    response = gm_over_c / (leak + 2j * math.pi * frequency)
+    response = integrator(frequency)
     write_table(folder / "comparator_gain.dat", {"frequency": frequency, "gain_real": response.real,
                                                 "gain_imag": response.imag})
     lines = [f"i(vhold_intp) = {hold}", f"i(vhold_intn) = {hold}", "i(vhold_latp) = -20e-6",
@@ -195,13 +203,19 @@ def held_files(folder, density=3e-9, gain=10.0, gm_over_c=5e10, leak=4e9, hold=-
 def test_held_comparator_refers_the_input_noise_over_the_window(tmp_path):
     log = held_files(tmp_path)
     figures = noise.held_comparator(str(tmp_path), log, DEVICES, 150e-12, 25.0)
-    # the input-referred column, not the output one ten times larger
+    # the input-referred column, not the output one about ten times larger
     assert figures["rms"] == pytest.approx(math.sqrt(9e-18 / (2 * 150e-12)), rel=0.01)
     assert figures["density"] == pytest.approx(3e-9)
     assert figures["gm_over_id"] == pytest.approx(10.0)
     assert figures["current"] == pytest.approx(520e-6)
     assert figures["capacitance"] == pytest.approx(10.0 * 520e-6 / 5e10, rel=1e-3)
     assert figures["pair_share"] == pytest.approx(0.98)
+
+
+def test_noise_referred_to_another_source_than_the_ac_input_fails(tmp_path):
+    log = held_files(tmp_path, gain=2.0)
+    with pytest.raises(MeasureError, match="ac gain"):
+        noise.held_comparator(str(tmp_path), log, DEVICES, 150e-12, 25.0)
 
 
 def test_hold_sources_that_sink_the_pair_current_fail(tmp_path):
@@ -334,3 +348,36 @@ def test_combination_spreads_one_code_and_keeps_its_seeds():
 def test_watchdog_in_the_model_fails_the_combination():
     with pytest.raises(MeasureError, match="watchdog"):
         noise.combine(FakeModel(err=1), {"vdd": 1.8}, 25.0, 2.6, comparator=1e-3, ktc=3e-5, inputs=4, count=10)
+
+
+# the recorded typical run
+
+EXTRACTED_PAIR = {"inp": [f"m.xcmp.x{index}.msky130_fd_pr__nfet_01v8_lvt" for index in (10, 22, 55, 56)],
+                  "inn": [f"m.xcmp.x{index}.msky130_fd_pr__nfet_01v8_lvt" for index in (18, 43, 44, 51)]}
+
+
+def test_recorded_integration_gives_the_decision_point_of_its_run():
+    data = read_wrdata(os.path.join(CASE, "integration.dat"),
+                             ("v(go)", "v(xcmp.intp)", "v(xcmp.intn)", "v(xcmp.latp)", "v(xcmp.latn)"))
+    point = noise.hold_point(data, 1.8)
+    assert point["window"] == pytest.approx(149.982e-12, rel=1e-4)
+    assert point["integration_level"] == pytest.approx(1.0739, abs=1e-4)
+
+
+def test_recorded_comparator_tables_give_the_figures_of_their_run():
+    with open(os.path.join(CASE, "hold.log")) as handle:
+        log = handle.read()
+    figures = noise.held_comparator(CASE, log, EXTRACTED_PAIR, 149.982e-12, 25.0)
+    assert figures["rms"] == pytest.approx(188.877e-6, rel=1e-4)
+    assert figures["gm_over_id"] == pytest.approx(10.0704, rel=1e-4)
+    assert figures["capacitance"] == pytest.approx(92.5852e-15, rel=1e-4)
+    assert figures["pair_share"] == pytest.approx(0.993504, rel=1e-4)
+
+
+def test_recorded_sampling_tables_give_the_figures_of_their_run():
+    with open(os.path.join(CASE, "sampling.log")) as handle:
+        log = handle.read()
+    figures = noise.tracking_network(CASE, log, 25.0)
+    assert figures["rms"] == pytest.approx(15.7559e-6, rel=1e-4)
+    assert figures["ktc"] == pytest.approx(16.0097e-6, rel=1e-4)
+    assert figures["bridge_ratio"] == pytest.approx(1.00022, rel=1e-4)
