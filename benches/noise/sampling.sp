@@ -49,7 +49,7 @@ xrref rref_top 0 0 rutherm_rref
 vunits units 0 dc 0 ac 1
 xunits units 0 sky130_fd_pr__cap_mim_m3_1 w=$unit_width l=$unit_length m=$units mult=$units
 
-* input of the noise runs on the network, which only names their gain
+* .noise needs an input source with an ac value, though only the output noise is read here
 vgain gain 0 dc 0 ac 1
 rgain gain 0 1k
 
