@@ -2,9 +2,10 @@
 
 The block decks in benches/model/ give the resistor laws (replicas), the series resistance of the two bridge
 switches that conduct, the capacitance on each bridge output and of the DAC, the top-plate attenuation and the
-comparator's offset. The model (model/rutherm.sv) then runs at the five temperatures of the linearity row, and so
-does the whole circuit, through the same deck as the linearity bench. Transient runs in ngspice are noiseless, so
-the model is compared with its noise sources off; the comparator noise enters the noise bench instead.
+comparator's offset, and the noise bench's comparator deck gives its noise. The model (model/rutherm.sv) then runs
+at the five temperatures of the linearity row, and so does the whole circuit, through the same deck as the
+linearity bench. Transient runs in ngspice are noiseless, so the model is compared with its noise sources off; the
+noise bench adds them.
 
 Linearity over comparator offsets spread across one code, and over the kit's mismatch of the references, is too
 long a record for transistors, so it comes from the model alone.
@@ -16,7 +17,7 @@ import sys
 
 import numpy as np
 
-from measure import conversion, linearity
+from measure import conversion, linearity, noise
 from measure.deck import inline
 from measure.waveform import MeasureError
 from model import simulate
@@ -84,7 +85,7 @@ def resistor_laws(values):
     return law, residual, dict(zip(TEMPERATURES, sensor)), dict(zip(TEMPERATURES, reference))
 
 
-def block_parameters(folder, header, netlist, temperature):
+def block_parameters(folder, header, netlist, vdd, temperature):
     """Model parameters at the corner, and the switch resistance at each temperature."""
     decks = {}
     for name in ("resistors", "switches", "capacitors", "offset"):
@@ -111,9 +112,10 @@ def block_parameters(folder, header, netlist, temperature):
                            f"attenuation {attenuation:.4g}")
 
     offset = echoed(run_deck(folder, "offset", decks["offset"]), {"comparator_offset_v": 1})
+    comparator = noise.comparator_noise(os.path.join(folder, "noise"), header, netlist, vdd, temperature)
 
     parameters = dict(law, c_dac=c_dac, c_p=c_output - c_dac, attenuation=attenuation,
-                      comparator_offset=offset["comparator_offset_v"][0])
+                      comparator_offset=offset["comparator_offset_v"][0], comparator_noise=comparator["rms"])
     return parameters, r_switch, residual, sensor, reference
 
 
@@ -188,7 +190,7 @@ def main():
         netlist = handle.read()
 
     # parameters
-    parameters, r_switch, residual, sensor, reference = block_parameters(folder, header, netlist, temperature)
+    parameters, r_switch, residual, sensor, reference = block_parameters(folder, header, netlist, vdd, temperature)
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
     for t in TEMPERATURES:
@@ -197,7 +199,8 @@ def main():
     draws = reference_draws(folder, header, netlist, temperature)
     print(f"reference_mismatch_sigma = {np.std(draws, ddof=1):.4g}")
 
-    # model and transistors
+    # model and transistors, noise off because the transient is noiseless
+    parameters["comparator_noise"] = 0.0
     model = simulate.Model(os.path.join(folder, "model"))
     modelled = model_differences(model, parameters, r_switch, vdd)
     with open(os.path.join(ROOT, "benches", "conversion.sp")) as handle:
