@@ -166,3 +166,45 @@ Charge-injection step lost in rounding
    digits and the step was taken as the difference of two node voltages near 1.62 V. The bench now forms the
    difference as a vector before measuring it, and measures across the capacitor (top minus bottom), which leaves
    out the recovery bump on the bridge node.
+
+Model and noise
+---------------
+
+Unreadable plusarg taken as zero
+   A model run given +vdd=1,8 simulated at 0 V, because Icarus reads an unparsable plusarg as 0 with only a
+   warning. The model's driver now prints every parameter back, and model/simulate.py compares each with the value
+   that it passed.
+
+Balanced bridge on a code threshold
+   The logic bench's first case at exactly 50 C gave 1021 half codes where the code law gives 1022, because the
+   comparator's strict inequality and the floor meet at the threshold. Cases checked against the code law keep off
+   exact thresholds (49.7 C is used instead of 50 C).
+
+Settling test too weak to see the error
+   A first settling test at 75 C had only 12 mV of bridge signal, so the exponential's error was half a code and
+   went unseen. The test now unbalances reference 1 by -0.3 so that the error is several codes.
+
+Noise analysis under KLU
+   ngspice 45 solves with KLU by default. .noise then prints that it is not supported, exits with 0 and writes no
+   noise plot. Every noise deck now sets .options sparse, and the noise bench fails on any error line and on a
+   missing table.
+
+Noise source without an AC value
+   .noise aborted without stopping ngspice when its input source had no AC value. Each noise deck now has an input
+   source of its own with ac 1.
+
+Comparator operating point at DC
+   With GO high, the comparator's operating point runs the integration nodes to ground, which is not the point of
+   the decision. The integration and latch nodes are held through 1 H at the levels read from a transient of one
+   integration.
+
+Noise parts larger than the total
+   The first split of the noise budget gave 0.64 LSB for the comparator alone against a total of 0.55 LSB, and a
+   second split removed quantization in quadrature and gave 0 for kT/C. Noise dithers D1 - D2 between half codes,
+   so neither split was sound. Each part is now the rms about the ideal ramp with that source alone, quantization
+   included.
+
+Comparator noise over its budget
+   The extracted comparator estimate is 0.189 mV rms at typical, over the plan's 0.18 mV and the hand estimate of
+   0.15 to 0.17 mV. The kit's channel-noise model gives the 0.15 um input pair 1.68 times 8kT/gm. The noise row
+   holds at 0.55 to 0.69 LSB, so the comparator was not changed.
