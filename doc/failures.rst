@@ -208,3 +208,12 @@ Comparator noise over its budget
    The extracted comparator estimate is 0.189 mV rms at typical, over the plan's 0.18 mV and the hand estimate of
    0.15 to 0.17 mV. The kit's channel-noise model gives the 0.15 um input pair 1.68 times 8kT/gm. The noise row
    holds at 0.55 to 0.69 LSB, so the comparator was not changed.
+
+String case in the logic bench
+   A case statement on a string variable compiled in Icarus 13 but failed at run time with a vvp load error. The
+   bench's hook that forces an output unknown uses an if-else chain on string equality instead.
+
+Forced net seen inside the logic
+   Forcing a bench net on one output of the logic also forced the net inside it, because Icarus merges the nets of
+   a port, so forcing SAMP_TOP made SAMP unknown too. The reset bench's unit test checks that the forced output is
+   named among the unknown ones rather than that it is the only one.
