@@ -60,8 +60,8 @@ to 0.47 of a code in the DAC block runs, which widens that bound by at most 0.05
 Comparator and loop
 -------------------
 
-The comparator is a StrongARM latch with an LVT NMOS input pair (four 4 um fingers a side, about 100 fF on each
-integration node, for an input noise near 0.17 mV rms by hand estimate; the .noise bench is not built yet). TOPN is
+The comparator is a StrongARM latch with an LVT NMOS input pair (four 4 um fingers a side, 85 to 93 fF on each
+integration node, for an input noise of 0.19 mV rms at typical by the noise bench's estimate). TOPN is
 its positive input, because a trial that is too large raises TOPP. A latch holds the decision DEC until the next
 decision, and RDY rises only once DEC agrees with the side that won, so DEC is valid before and long after every RDY
 edge. The input offset has a sigma of 4.9 mV over 24 mismatch samples at typical (schematic), which D1 - D2 cancels.
@@ -150,3 +150,32 @@ In simulation the logic runs in ngspice through d_cosim on Icarus. The wrapper r
 at most 32 bits. The co-simulation has no gate delay, so the output delay of d_cosim stands for the mapped path
 from RDY to a DAC control, which the loop bench measures (1.25 ns slow, 0.75 ns typical, 0.45 ns fast, with the
 bridges' edges adding the rest), and every logic output reaches its analog input through 1 kOhm with 0.1 ns edges.
+
+Model
+-----
+
+model/rutherm.sv is a real-number model of the analog part (rutherm_analog) that runs in Icarus around the same
+rtl/rutherm_ctrl.sv. Its equations are the resistor laws of the sensor and the references, the drop of the switch
+at each bridge end, which carries both arms' current, settling as exp(-t_on/tau) with tau = 0.5 R_ref (C_p + C_DAC)
+from the level a node had when its source was connected, the DAC's charge balance with the top-plate attenuation,
+the code law of the design, and a comparator with an offset and a gaussian noise per decision. Sampling adds a
+gaussian kT/C to each side. model/simulate.py compiles it once and runs measurements with the parameters as
+plusargs.
+
+The model bench (measure/model_agreement.py) takes the parameters at its corner from block runs of its own in
+benches/model/: the replica reference and the sensor at the five temperatures, the series resistance of the two
+bridge switches that conduct, the capacitance on each bridge output and of the DAC's bottoms at 1 MHz, the top-plate
+attenuation, and the comparator's offset from a slow ramp up and down. It then runs the model and the whole circuit
+at 0, 25, 50, 75 and 100 C. The model also gives the records that are too long for transistors: the linearity over
+comparator offsets spread across one code, and over reference mismatch drawn from the kit's mismatch model.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the noise row is an estimate. The comparator is held at the point of its
+integration where the decision is made, with its integration and latch nodes fixed through 1 H at the levels of a
+transient, and .noise gives its input-referred density. That density over the integration window (noise bandwidth
+1/(2 t_int)) is the noise of one decision. The sampled noise comes from .noise of the network that tracks the bridge.
+The model then adds both to its conversions over 16 inputs spread across one code, 128 measurements each, and the
+rms of D1 - D2 about the ideal is the row's figure. The comparator's pair makes 99 % of its noise. The bench fails
+if the res_high_po references make no noise in .noise.
