@@ -74,7 +74,7 @@ def analyse(data, vdd):
     clock_edges = crossings(t[window], data["clk"][window], half, "rise").size
     toggle = data["ready_toggle"][window]
     ready_edges = crossings(t[window], toggle, 0.5, "rise").size + crossings(t[window], toggle, 0.5, "fall").size
-    logic_part = logic.energy_nj(clock_edges, ready_edges, vdd)
+    logic_part = logic.energy_nj(data, vdd, windows, (code1, code2, round(2 * difference)))
     figures["energy_transistor_nj"] = transistor
     figures["energy_logic_nj"] = logic_part
     figures["energy_nj"] = transistor + logic_part

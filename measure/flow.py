@@ -102,6 +102,7 @@ def run(command, log, env=None):
 
 def figures(work):
     work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
     results = results_folder(work)
     run([str(ROOT / "flow" / "run.sh"), str(work)], work / "flow.log")
 
