@@ -9,8 +9,9 @@ set loop_margin_min 0.5
 
 # corner figures
 # a session that times one corner sets timing_corner to its name. The flow times both corners against this one
-# file, so it takes the tighter figure of each pair, except for the DAC budget: the fast budget (1.21 ns) cannot
-# be met at the slow corner, so the flow repairs against the slow one and measure.flow holds each corner to its own
+# file in one session, so it takes the tighter figure of each pair. The DAC budget is the exception, because the
+# fast budget (1.21 ns) is shorter than the slow corner's own simulated path (1.54 ns). The flow repairs against
+# the slow budget, and measure.flow holds each corner to its own
 if {[info exists ::timing_corner]} {
   set figures [dict get $analog $::timing_corner]
 } else {
@@ -31,7 +32,7 @@ set clk_period 62.5
 set rdy_period 3.21
 create_clock -name clk -period $clk_period [get_ports clk]
 create_clock -name rdy -period $rdy_period -waveform [list 0 [dict get $figures pulse]] [get_ports rdy]
-# START rises once a measurement, under 5 us apart, and clocks the request flip-flop alone
+# START rises once a measurement and clocks the request flip-flop alone, so its period bounds no path
 create_clock -name start -period 5000 [get_ports start]
 
 # drivers and loads

@@ -24,7 +24,8 @@ LIBERTY_VDD = 1.8
 # tables are read at this input slew and at the net's own load
 SLEW_NS = 0.1
 
-# wire per net, from a line fitted to the routed SPEF of flow/run.sh: 0.10 fF plus 1.15 fF a fanout pin
+# wire per net, a line fitted to the OpenRCX SPEF of the routed logic (flow/run.sh at commit 73b361e):
+# 0.10 fF plus 1.15 fF a fanout pin
 WIRE_PF = 0.0001
 WIRE_PER_FANOUT_PF = 0.00115
 
@@ -33,7 +34,8 @@ RESULT_PORTS = ("d1", "d2", "diff", "done", "err")
 ANALOG_LOAD_PF = 0.0225
 RESULT_LOAD_PF = 0.01
 
-# replay timing: DEC is set this long before RDY rises, and RDY stays high for the decision bench's pulse
+# replay timing: DEC is set this long before RDY rises, and RDY stays high for the pulse that the decision bench
+# gave in the CI run at 38259d2 (extracted comparator), by supply
 DECISION_LEAD_PS = 200
 READY_PULSE_NS = ((1.62, 2.18), (1.8, 1.43), (1.98, 1.01))
 TRACK_BASE = 22
@@ -41,6 +43,7 @@ AFTER_DONE_PS = 20000
 RESET_RELEASE_PS = 50000
 
 INPUTS = ("clk", "rst_n", "start", "test", "ton", "rdy", "dec")
+OUTPUT_PINS = ("X", "Y", "Q", "Q_N", "COUT", "SUM", "HI", "LO", "GCLK")
 CODE_BITS = 11
 
 
@@ -272,7 +275,7 @@ class Netlist:
         one, other = self.find(one), self.find(other)
         if one != other:
             # a net driven by a cell keeps its own name, since that is the one whose toggles are counted
-            driven = {pins[pin] for kind, name, pins in self.cells for pin in pins if pin in ("X", "Y", "Q", "Q_N")}
+            driven = {pins[pin] for kind, name, pins in self.cells for pin in pins if pin in OUTPUT_PINS}
             if one in driven and other not in driven:
                 self.alias[other] = one
             else:
