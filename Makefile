@@ -8,22 +8,21 @@ LAYOUTS = comparator sampler
 
 all: rtl layout
 
-rtl: build/rtl/rutherm_cosim build/rtl/rutherm_ctrl_mapped.json
+rtl: build/rtl/rutherm_cosim build/rtl/rutherm_ctrl_mapped.v
 
 build/rtl/rutherm_cosim: rtl/rutherm_ctrl.sv rtl/rutherm_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# the logic mapped to sky130_fd_sc_hd at typical, for the gate-level replay of its energy and for its leakage;
-# the json and the Verilog netlist come from one yosys run
+# the logic mapped to sky130_fd_sc_hd at typical, for the gate-level replay of its energy and for its leakage
 LIBERTY_TYPICAL = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-build/rtl/rutherm_ctrl_mapped.json: rtl/rutherm_ctrl.sv
+build/rtl/rutherm_ctrl_mapped.v: rtl/rutherm_ctrl.sv
 	mkdir -p build/rtl
 	cd build/rtl && TMPDIR=/tmp $(YOSYS) -q -p "read_liberty -lib $(LIBERTY_TYPICAL); \
 	  read_slang ../../rtl/rutherm_ctrl.sv; synth -top rutherm_ctrl; dfflibmap -liberty $(LIBERTY_TYPICAL); \
 	  abc -liberty $(LIBERTY_TYPICAL) -dont_use *lpflow* -dont_use *probe*; opt_clean; \
-	  write_verilog -noattr rutherm_ctrl_mapped.v; write_json rutherm_ctrl_mapped.json.tmp"
+	  write_verilog -noattr rutherm_ctrl_mapped.v.tmp"
 	mv $@.tmp $@
 
 # the logic through the OpenROAD flow into build/flow, with its routing and slack figures
