@@ -4,13 +4,11 @@ from measure import conversion
 from measure.waveform import MeasureError, read_wrdata
 from tests import synthetic
 
-COUNTS = {"sequencer": 60, "sar": 14}
-
 
 def figures(tmp_path, monkeypatch, **record):
     path = tmp_path / "conversion.dat"
     synthetic.write_wrdata(path, synthetic.conversion_record(**record))
-    monkeypatch.setattr(conversion.logic, "register_counts", lambda: COUNTS)
+    monkeypatch.setattr(conversion.logic, "energy_nj", lambda *arguments: 0.25)
     data = read_wrdata(path, ("time",) + conversion.COLUMNS)
     return conversion.analyse(data, synthetic.VDD)
 
@@ -60,7 +58,7 @@ def test_inconsistent_difference_fails(tmp_path, monkeypatch):
     record["diff_code"] = record["diff_code"] + 2
     path = tmp_path / "conversion.dat"
     synthetic.write_wrdata(path, record)
-    monkeypatch.setattr(conversion.logic, "register_counts", lambda: COUNTS)
+    monkeypatch.setattr(conversion.logic, "energy_nj", lambda *arguments: 0.25)
     with pytest.raises(MeasureError, match="DIFF"):
         conversion.analyse(read_wrdata(path, ("time",) + conversion.COLUMNS), synthetic.VDD)
 
