@@ -27,9 +27,11 @@ rbotn botn0 botn 10
 ven en0 0 pwl(0 0 2n 0 2.1n {vdd} 10n {vdd} 10.1n 0 11n 0 11.1n {vdd} 21n {vdd} 21.1n 0 22n 0 22.1n {vdd})
 ren en0 en 1k
 
-xdelay en rdy clk vdd vss loopdelay
+xdelay en rdy_comparator clk vdd vss loopdelay
 cclk clk vss 10f
-xcmp inp inn clk dec rdy vdd vss comparator
+xcmp inp inn clk dec rdy_comparator vdd vss comparator
+crdy_comparator rdy_comparator vss 5f
+xready rdy_comparator rdy vdd vss readybuffer
 
 * logic inputs and their wires
 xldp decl dec vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -39,7 +41,7 @@ xlrp rdyl rdy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xlrn rdyl rdy vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 crdy rdy vss 15f
 
-.save v(clk) v(rdy) v(dec)
+.save v(clk) v(rdy_comparator) v(rdy) v(dec)
 .tran 5p 40n
 .csparam vsup={vdd}
 

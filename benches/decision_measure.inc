@@ -1,4 +1,5 @@
-* decision time and DEC-to-RDY margin of the two judged decisions (after 11 ns and after 22 ns)
+* decision time at the comparator, and DEC-to-RDY margin at the logic, of the two judged decisions (after 11 ns
+* and after 22 ns)
 .control
 run
 let half = vsup/2
@@ -6,9 +7,9 @@ let clk_to_rdy_plus = -1
 let clk_to_rdy_minus = -1
 let dec_plus = -1
 let dec_minus = -1
-meas tran clk_to_rdy_plus trig v(clk) val=half rise=1 td=11n targ v(rdy) val=half rise=1 td=11n
+meas tran clk_to_rdy_plus trig v(clk) val=half rise=1 td=11n targ v(rdy_comparator) val=half rise=1 td=11n
 meas tran dec_plus find v(dec) when v(rdy)=half rise=1 td=11n
-meas tran clk_to_rdy_minus trig v(clk) val=half rise=1 td=22n targ v(rdy) val=half rise=1 td=22n
+meas tran clk_to_rdy_minus trig v(clk) val=half rise=1 td=22n targ v(rdy_comparator) val=half rise=1 td=22n
 meas tran dec_minus find v(dec) when v(rdy)=half rise=1 td=22n
 
 * dec must settle before rdy rises, because the logic samples dec on that edge
@@ -26,8 +27,13 @@ let rdy_fall_plus = -1
 let rdy_fall_minus = -1
 let rdy_rise_plus = -1
 let rdy_rise_minus = -1
-meas tran rdy_fall_plus when v(rdy)=half fall=1 td=11n
-meas tran rdy_fall_minus when v(rdy)=half fall=1 td=22n
+* each fall is looked for after its own rise, since at slow the first pulse ends after the second window opens
+if rdy_edge_plus gt 0
+  meas tran rdy_fall_plus when v(rdy)=half fall=1 td=$&rdy_edge_plus
+end
+if rdy_edge_minus gt 0
+  meas tran rdy_fall_minus when v(rdy)=half fall=1 td=$&rdy_edge_minus
+end
 meas tran rdy_rise_plus trig v(rdy) val=0.2*vsup rise=1 td=11n targ v(rdy) val=0.8*vsup rise=1 td=11n
 meas tran rdy_rise_minus trig v(rdy) val=0.2*vsup rise=1 td=22n targ v(rdy) val=0.8*vsup rise=1 td=22n
 

@@ -52,21 +52,25 @@ xcdac TOPP TOPN PS PU1 PU2 PU3 PU4 PU5 PU6 PU7 PB5 PB4 PB3 PB2 PB1 PB0 PL
 + NS NU1 NU2 NU3 NU4 NU5 NU6 NU7 NB5 NB4 NB3 NB2 NB1 NB0 NL
 + DAC_U1 DAC_U2 DAC_U3 DAC_U4 DAC_U5 DAC_U6 DAC_U7 DAC_B5 DAC_B4 DAC_B3 DAC_B2 DAC_B1 DAC_B0 DAC_LSB DAC_HALF
 + CONV SAMP VDD 0 cdac
-xcomparator TOPN TOPP GO DEC RDY VDD 0 comparator
-xloop CMP_EN RDY GO VDD 0 loopdelay
+xcomparator TOPN TOPP GO DEC rdy_comparator VDD 0 comparator
+xloop CMP_EN rdy_comparator GO VDD 0 loopdelay
+xready rdy_comparator RDY VDD 0 readybuffer
 cw_go GO 0 10f
+cw_rdy_comparator rdy_comparator 0 5f
 cw_rdy RDY 0 15f
 cw_dec DEC 0 15f
 
-* mapped path: clock buffer, reset flip-flop, and with CONV, output buffer
-* the clock buffer also drives the other 21 flip-flops of the SAR register (1.8 fF each) and 20 fF of wire
+* mapped path: clock root and leaf, reset flip-flop, and with CONV, output buffer
+* the root also drives the other leaf (7.4 fF), and the leaf 11 more flip-flops (1.8 fF each) and 20 fF of wire
 * the flip-flops load 1 (first conversion) and 0 (second), and are reset while tracking
 vd d_src 0 pwl(0 {vdd} {tsecond} {vdd} {tsecond+0.1n} 0)
 vreset reset_src 0 pwl(0 0 {tsample} 0 {tsample+0.1n} {vdd})
 rd d_src D 1k
 rreset reset_src RESET_B 1k
-xtree RDY 0 0 VDD VDD rdy_tree sky130_fd_sc_hd__clkbuf_4
-ctree rdy_tree 0 58f
+xroot RDY 0 0 VDD VDD rdy_root sky130_fd_sc_hd__clkbuf_16
+croot rdy_root 0 17f
+xtree rdy_root 0 0 VDD VDD rdy_tree sky130_fd_sc_hd__clkbuf_16
+ctree rdy_tree 0 40f
 xflop5 rdy_tree D RESET_B 0 0 VDD VDD q5 sky130_fd_sc_hd__dfrtp_1
 xflop6 rdy_tree D RESET_B 0 0 VDD VDD q6 sky130_fd_sc_hd__dfrtp_1
 xgate5 q5 CONV 0 0 VDD VDD u5 sky130_fd_sc_hd__and2_1

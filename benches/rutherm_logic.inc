@@ -1,8 +1,8 @@
 * control logic in d_cosim, with its input and output gates
 * the co-simulation has no gate delay, so the output delay stands for the mapped path from RDY to a DAC control
-* (clock buffer, flip-flop, gate, output buffer), which the loop bench measures at 1.4 ns slow, 0.9 ns typical
-* and 0.6 ns fast; the input bridge and the output edges make up the rest (the corners differ in supply)
-.param tlogic = {vdd < 1.7 ? 1.25n : (vdd > 1.9 ? 0.45n : 0.75n)}
+* (clock root and leaf, flip-flop, gate, output buffer), which the loop bench measures at 1.65 ns slow, 1.0 ns
+* typical and 0.7 ns fast; the input bridge and the output edges make up the rest (the corners differ in supply)
+.param tlogic = {vdd < 1.7 ? 1.5n : (vdd > 1.9 ? 0.55n : 0.85n)}
 
 alogic_in [CLK RST_N START TEST TON3 TON2 TON1 TON0 RDY DEC]
 + [l_clk l_rst_n l_start l_test l_ton3 l_ton2 l_ton1 l_ton0 l_rdy l_dec] logic_in

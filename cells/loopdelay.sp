@@ -24,12 +24,12 @@ xbp sb s VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6
 xbn sb s VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * delay stage from dac driver devices
-* a two-high stack of 1 um pfets charges 56 mim units (170 to 280 fF), so the delay follows the dac drivers
+* a two-high stack of 1 um pfets charges 68 mim units (206 to 339 fF), so the delay follows the dac drivers
 * over process, supply, temperature and cap corner
 xdp1 dm1 sb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdp2 d sb dm1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdn d sb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcd d VSS sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=56 mult=56
+xcd d VSS sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=68 mult=68
 cwd d VSS 2f
 
 * threshold buffers

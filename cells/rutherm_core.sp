@@ -19,12 +19,15 @@ xcdac TOPP TOPN PS PU1 PU2 PU3 PU4 PU5 PU6 PU7 PB5 PB4 PB3 PB2 PB1 PB0 PL
 + CONV SAMP VDD VSS cdac
 
 * a rising top plate on the p side means the trial is too large, so TOPN is the comparator's positive input
-xcomparator TOPN TOPP GO DEC RDY VDD VSS comparator
+xcomparator TOPN TOPP GO DEC rdy_comparator VDD VSS comparator
 
-xloop CMP_EN RDY GO VDD VSS loopdelay
+xloop CMP_EN rdy_comparator GO VDD VSS loopdelay
+
+xready rdy_comparator RDY VDD VSS readybuffer
 
 * wire loads between the blocks; the analog nets carry theirs inside the cells
 cw_go GO VSS 10f
+cw_rdy_comparator rdy_comparator VSS 5f
 cw_rdy RDY VSS 15f
 cw_dec DEC VSS 15f
 .ends rutherm_core

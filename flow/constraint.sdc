@@ -1,16 +1,17 @@
-# analog figures from the whole-circuit decision and loop benches of the CI run at 38259d2 (extracted comparator
-# and sampler, the other blocks schematics), in ns: RDY high pulse, RDY 10-90 edge, DEC settled before RDY rises,
-# RDY to DAC control through the mapped path in the loop bench, and the loop margin that this path left
+# analog figures from the whole-circuit decision and loop benches (signoff sim, extracted comparator and sampler,
+# the other blocks schematics, after the ready buffer went in), in ns: RDY high pulse, RDY 10-90 edge, DEC settled
+# before RDY rises, RDY to DAC control through the mapped path in the loop bench, the loop margin that this path
+# left, and the decision cycle from RDY to RDY
 set analog {
-  fast {pulse 1.01 edge 0.083 decision_lead 0.18 logic 0.69 loop_margin 1.02}
-  slow {pulse 2.18 edge 0.135 decision_lead 0.36 logic 1.54 loop_margin 2.44}
+  fast {pulse 1.02 edge 0.23 decision_lead 0.55 logic 0.68 loop_margin 0.92 cycle 3.11}
+  slow {pulse 2.15 edge 0.42 decision_lead 1.13 logic 1.65 loop_margin 2.46 cycle 8.22}
 }
 set loop_margin_min 0.5
 
 # corner figures
 # a session that times one corner sets timing_corner to its name. The flow times both corners against this one
 # file in one session, so it takes the tighter figure of each pair. The DAC budget is the exception, because the
-# fast budget (1.21 ns) is shorter than the slow corner's own simulated path (1.54 ns). The flow repairs against
+# fast budget (1.10 ns) is shorter than the slow corner's own simulated path (1.65 ns). The flow repairs against
 # the slow budget, and measure.flow holds each corner to its own
 if {[info exists ::timing_corner]} {
   set figures [dict get $analog $::timing_corner]
@@ -21,15 +22,16 @@ if {[info exists ::timing_corner]} {
     pulse [expr {min([dict get $fast pulse], [dict get $slow pulse])}] \
     edge [expr {max([dict get $fast edge], [dict get $slow edge])}] \
     decision_lead [expr {min([dict get $fast decision_lead], [dict get $slow decision_lead])}] \
-    logic [dict get $slow logic] loop_margin [dict get $slow loop_margin]]
+    logic [dict get $slow logic] loop_margin [dict get $slow loop_margin] \
+    cycle [expr {min([dict get $fast cycle], [dict get $slow cycle])}]]
 }
 set dac_budget [expr {[dict get $figures logic] + [dict get $figures loop_margin] - $loop_margin_min}]
 
 # clocks
-# RDY repeats at the fast corner's decision cycle (3.21 ns), its high time is the corner's measured pulse, and
-# OpenSTA holds that pulse at every SAR flip-flop to its Liberty min_pulse_width at the slew that it really has
+# RDY repeats at the corner's decision cycle (the fast one in the flow), its high time is the corner's measured
+# pulse, and OpenSTA holds that pulse at every SAR flip-flop to its Liberty min_pulse_width at its real slew
 set clk_period 62.5
-set rdy_period 3.21
+set rdy_period [dict get $figures cycle]
 create_clock -name clk -period $clk_period [get_ports clk]
 create_clock -name rdy -period $rdy_period -waveform [list 0 [dict get $figures pulse]] [get_ports rdy]
 # START rises once a measurement and clocks the request flip-flop alone, so its period bounds no path

@@ -252,36 +252,51 @@ module rutherm_ctrl (
       pending = 8'b1000_0000 >> (step - 4'd3);
   end
 
-  always_ff @(posedge rdy or negedge conv)
-    if (!conv) begin
-      step           <= 4'd0;
-      unary          <= 3'b000;
-      trial_u_stored <= 7'b0;
-      trial_fine     <= 8'b0;
-      sar_done       <= 1'b0;
-    end else if (cmp_en) begin
-      step <= step + 4'd1;
-      case (step)
+  // next SAR state for either decision, kept apart so that DEC only selects between them at the flip-flops
+  (* keep *) logic [22:0] sar_one, sar_zero;
+
+  function automatic logic [22:0] sar_next(input logic decision, input logic [22:0] now, input logic enable,
+                                          input logic [7:0] trial_pending);
+    logic [3:0] step_n;
+    logic [2:0] unary_n;
+    logic [6:0] trial_u_n;
+    logic [7:0] trial_fine_n;
+    logic       sar_done_n;
+    {step_n, unary_n, trial_u_n, trial_fine_n, sar_done_n} = now;
+    if (enable) begin
+      step_n = now[22:19] + 4'd1;
+      case (now[22:19])
         4'd0: begin
-          unary[2]       <= dec;
-          trial_u_stored <= thermometer({dec, 2'b10}) ^ UNARY_START;
+          unary_n[2] = decision;
+          trial_u_n = thermometer({decision, 2'b10}) ^ UNARY_START;
         end
         4'd1: begin
-          unary[1]       <= dec;
-          trial_u_stored <= thermometer({unary[2], dec, 1'b1}) ^ UNARY_START;
+          unary_n[1] = decision;
+          trial_u_n = thermometer({now[18], decision, 1'b1}) ^ UNARY_START;
         end
         4'd2: begin
-          unary[0]       <= dec;
-          trial_u_stored <= thermometer({unary[2:1], dec}) ^ UNARY_START;
-          trial_fine     <= 8'b1000_0000;
+          unary_n[0] = decision;
+          trial_u_n = thermometer({now[18:17], decision}) ^ UNARY_START;
+          trial_fine_n = 8'b1000_0000;
         end
         default: begin
-          trial_fine <= (trial_fine & ~pending) | (dec ? pending : 8'b0) | (pending >> 1);
-          if (step == 4'd10)
-            sar_done <= 1'b1;
+          trial_fine_n = (now[8:1] & ~trial_pending) | (decision ? trial_pending : 8'b0) | (trial_pending >> 1);
+          if (now[22:19] == 4'd10)
+            sar_done_n = 1'b1;
         end
       endcase
     end
+    return {step_n, unary_n, trial_u_n, trial_fine_n, sar_done_n};
+  endfunction
+
+  assign sar_one = sar_next(1'b1, {step, unary, trial_u_stored, trial_fine, sar_done}, cmp_en, pending);
+  assign sar_zero = sar_next(1'b0, {step, unary, trial_u_stored, trial_fine, sar_done}, cmp_en, pending);
+
+  always_ff @(posedge rdy or negedge conv)
+    if (!conv)
+      {step, unary, trial_u_stored, trial_fine, sar_done} <= 23'b0;
+    else
+      {step, unary, trial_u_stored, trial_fine, sar_done} <= dec ? sar_one : sar_zero;
 
   // code and half-code bit, undecided bits at 0
   assign code = {unary, trial_fine & ~pending};

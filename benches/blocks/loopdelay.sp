@@ -4,12 +4,12 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * enable from the logic
-ven en0 0 pwl(0 0 2n 0 2.1n {vdd} 32n {vdd} 32.1n 0)
+ven en0 0 pwl(0 0 2n 0 2.1n {vdd} 44n {vdd} 44.1n 0)
 ren en0 en 1k
 
 * ready pulses of 4 ns and 2.5 ns through a driver like the comparator output; the loop delay holds GO high for
 * the first 0.7 to 1.9 ns of each, as it holds the comparator's RDY
-vrdy r0 0 pwl(0 0 10n 0 10.1n {vdd} 14n {vdd} 14.1n 0 20n 0 20.1n {vdd} 22.5n {vdd} 22.6n 0)
+vrdy r0 0 pwl(0 0 10n 0 10.1n {vdd} 14n {vdd} 14.1n 0 28n 0 28.1n {vdd} 30.5n {vdd} 30.6n 0)
 rrdy r0 r1 1k
 xr2p rdyb r1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xr2n rdyb r1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -31,7 +31,7 @@ cdec dec vss 20f
 crdyc rdyc vss 20f
 
 .save v(en) v(rdy) v(go)
-.tran 5p 36n
+.tran 5p 50n
 .csparam vsup={vdd}
 
 .control
