@@ -69,12 +69,20 @@ edge. The input offset has a sigma of 4.9 mV over 24 mismatch samples at typical
 The loop delay cell makes the comparator clock GO from RDY and the logic's CMP_EN. GO falls only once a copy of RDY
 delayed by two long-channel inverters has risen, so RDY, which clocks the SAR register, stays high for 1.0 ns (fast)
 to 2.2 ns (slow). The SAR register uses reset flip-flops only, whose minimum clock pulse is 0.47 ns at ss_100C_1v60
-with a 0.1 ns edge. GO rises again 2.2 ns (fast) to 6.9 ns (ss, 1.62 V, 0 C) after RDY falls, while the logic moves
-the DAC and the DAC settles. That delay is a weak PMOS stack charging 56 units of the DAC's own capacitor, so it
-follows the DAC drivers over the corners. The loop bench drives two unary segments, the largest step that the SAR
-makes after a decision, through the cells that the RDY-to-DAC path maps to in sky130_fd_sc_hd (clkbuf_4 loaded as
-the SAR register's clock, dfrtp_1, and2_1 and buf_4, extracted from the kit's layouts), and the DAC is then within a
-quarter code 1.0 ns (fast) to 2.4 ns (slow) before the next decision starts.
+with a 0.1 ns edge. GO rises again 2.6 ns (fast) to 8.1 ns (ss, 1.62 V, 0 C) after RDY falls, while the logic moves
+the DAC and the DAC settles. That delay is a weak PMOS stack charging 68 units of the DAC's own capacitor, so it
+follows the DAC drivers over the corners.
+
+The comparator's RDY reaches the logic through the ready buffer, two inverters of 0.5 um channel length that delay
+it by 0.37 ns (fast) to 0.77 ns (slow). DEC therefore settles 0.55 ns (fast) to 1.13 ns (slow) before the SAR
+register's clock rises at the logic's pin, more than the mapped path from DEC to the register's flip-flops less the
+clock tree's latency. The logic computes the register's next state for both decisions and lets DEC select between
+them last, to keep that path short.
+
+The loop bench drives two unary segments, the largest step that the SAR makes after a decision, through the ready
+buffer and the cells that the RDY-to-DAC path maps to in sky130_fd_sc_hd (a clkbuf_16 root and leaf, dfrtp_1,
+and2_1 and buf_4, extracted from the kit's layouts), and the DAC is then within a quarter code 0.9 ns (fast) to
+2.5 ns (slow) before the next decision starts.
 
 Drawn blocks
 ------------
