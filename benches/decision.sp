@@ -18,13 +18,13 @@ xpren inn pre cm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * window 0 presets dec low, so both judged decisions flip the latch
 xdacp inp botp sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=4096 mult=4096
 xdacn inn botn sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=4096 mult=4096
-vbotp botp0 0 pwl(0 0 1.5n 0 1.6n {-vod/2} 10.3n {-vod/2} 10.4n {vod/2} 21.3n {vod/2} 21.4n {-vod/2})
-vbotn botn0 0 pwl(0 0 1.5n 0 1.6n {vod/2} 10.3n {vod/2} 10.4n {-vod/2} 21.3n {-vod/2} 21.4n {vod/2})
+vbotp botp0 0 pwl(0 0 1.5n 0 1.6n {-vod/2} 14.3n {-vod/2} 14.4n {vod/2} 30.3n {vod/2} 30.4n {-vod/2})
+vbotn botn0 0 pwl(0 0 1.5n 0 1.6n {vod/2} 14.3n {vod/2} 14.4n {-vod/2} 30.3n {-vod/2} 30.4n {vod/2})
 rbotp botp0 botp 10
 rbotn botn0 botn 10
 
 * enable from the logic, one window per overdrive
-ven en0 0 pwl(0 0 2n 0 2.1n {vdd} 10n {vdd} 10.1n 0 11n 0 11.1n {vdd} 21n {vdd} 21.1n 0 22n 0 22.1n {vdd})
+ven en0 0 pwl(0 0 2n 0 2.1n {vdd} 14n {vdd} 14.1n 0 15n 0 15.1n {vdd} 30n {vdd} 30.1n 0 31n 0 31.1n {vdd})
 ren en0 en 1k
 
 xdelay en rdy_comparator clk vdd vss loopdelay
@@ -42,7 +42,7 @@ xlrn rdyl rdy vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1
 crdy rdy vss 15f
 
 .save v(clk) v(rdy_comparator) v(rdy) v(dec)
-.tran 5p 40n
+.tran 5p 50n
 .csparam vsup={vdd}
 
 .include $ROOT/benches/decision_measure.inc

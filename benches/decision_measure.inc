@@ -1,5 +1,5 @@
-* decision time at the comparator, and DEC-to-RDY margin at the logic, of the two judged decisions (after 11 ns
-* and after 22 ns)
+* decision time at the comparator, and DEC-to-RDY margin at the logic, of the two judged decisions (after 15 ns
+* and after 31 ns)
 .control
 run
 let half = vsup/2
@@ -7,20 +7,20 @@ let clk_to_rdy_plus = -1
 let clk_to_rdy_minus = -1
 let dec_plus = -1
 let dec_minus = -1
-meas tran clk_to_rdy_plus trig v(clk) val=half rise=1 td=11n targ v(rdy_comparator) val=half rise=1 td=11n
-meas tran dec_plus find v(dec) when v(rdy)=half rise=1 td=11n
-meas tran clk_to_rdy_minus trig v(clk) val=half rise=1 td=22n targ v(rdy_comparator) val=half rise=1 td=22n
-meas tran dec_minus find v(dec) when v(rdy)=half rise=1 td=22n
+meas tran clk_to_rdy_plus trig v(clk) val=half rise=1 td=15n targ v(rdy_comparator) val=half rise=1 td=15n
+meas tran dec_plus find v(dec) when v(rdy)=half rise=1 td=15n
+meas tran clk_to_rdy_minus trig v(clk) val=half rise=1 td=31n targ v(rdy_comparator) val=half rise=1 td=31n
+meas tran dec_minus find v(dec) when v(rdy)=half rise=1 td=31n
 
 * dec must settle before rdy rises, because the logic samples dec on that edge
 let dec_edge_plus = -1
 let rdy_edge_plus = -1
 let dec_edge_minus = -1
 let rdy_edge_minus = -1
-meas tran dec_edge_plus when v(dec)=half rise=1 td=11n
-meas tran rdy_edge_plus when v(rdy)=half rise=1 td=11n
-meas tran dec_edge_minus when v(dec)=half fall=1 td=22n
-meas tran rdy_edge_minus when v(rdy)=half rise=1 td=22n
+meas tran dec_edge_plus when v(dec)=half rise=1 td=15n
+meas tran rdy_edge_plus when v(rdy)=half rise=1 td=15n
+meas tran dec_edge_minus when v(dec)=half fall=1 td=31n
+meas tran rdy_edge_minus when v(rdy)=half rise=1 td=31n
 
 * ready pulse width and edge, as the SAR flip-flops see them
 let rdy_fall_plus = -1
@@ -34,8 +34,8 @@ end
 if rdy_edge_minus gt 0
   meas tran rdy_fall_minus when v(rdy)=half fall=1 td=$&rdy_edge_minus
 end
-meas tran rdy_rise_plus trig v(rdy) val=0.2*vsup rise=1 td=11n targ v(rdy) val=0.8*vsup rise=1 td=11n
-meas tran rdy_rise_minus trig v(rdy) val=0.2*vsup rise=1 td=22n targ v(rdy) val=0.8*vsup rise=1 td=22n
+meas tran rdy_rise_plus trig v(rdy) val=0.2*vsup rise=1 td=15n targ v(rdy) val=0.8*vsup rise=1 td=15n
+meas tran rdy_rise_minus trig v(rdy) val=0.2*vsup rise=1 td=31n targ v(rdy) val=0.8*vsup rise=1 td=31n
 
 * a missing edge reads as a failed decision
 let first = 999

@@ -389,6 +389,79 @@ shown, which is proportional to the input (a gain term of about -0.02 %). The sa
 bottom-plate time constant, is signed off on its extracted layout at every corner at 0 and 100 C
 (signoff/sampler.toml): 3.91 ns at slow and 0 C.
 
+Ready buffer and loop delay
+---------------------------
+
+The ready buffer (cells/readybuffer.sp) went in, and the loop delay's capacitor went from 56 to 68 units, after the
+OpenROAD flow showed that DEC reached the SAR register too late (doc/failures.rst). Their block benches, the decision
+bench and the loop bench were then run again at every condition, by hand with benches/blocks/blocks.toml, on the
+extracted comparator and sampler. The figures in the tables above for the loop delay, the decision and the loop are
+from the design before this change. The decision bench's three enable windows were lengthened to 12 to 15 ns at the
+same time, because at slow and cold the loop delay of 8.1 ns no longer fitted the first one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Ready buffer delay, rise and fall (ns)
+     - GO rise after RDY falls (ns)
+     - DEC before RDY at the logic (ns, min 0)
+     - RDY pulse at the logic (ns, min 0.7)
+     - DAC settled before the next decision (ns, min 0.5)
+     - Decision cycle (ns)
+   * - typical
+     - 0.52, 0.55
+     - 4.06
+     - 0.76
+     - 1.44
+     - 1.46
+     - 4.86
+   * - slow
+     - 0.77, 0.73
+     - 6.95
+     - 1.13
+     - 2.15
+     - 2.46
+     - 8.22
+   * - fast
+     - 0.37, 0.41
+     - 2.55
+     - 0.55
+     - 1.02
+     - 0.92
+     - 3.11
+   * - slow and cold
+     - 0.75, 0.75
+     - 8.05
+     - 1.11
+     - 2.08
+     - 3.93
+     - 9.21
+   * - fast and hot at low supply
+     - 0.59, 0.62
+     - 3.32
+     - 0.86
+     - 1.69
+     - 0.98
+     - 4.28
+   * - slow, passives low
+     - 0.77, 0.73
+     - 4.67
+     - 1.13
+     - 2.15
+     - 1.50
+     - 5.93
+   * - fast, passives high
+     - 0.37, 0.41
+     - 3.84
+     - 0.55
+     - 1.02
+     - 1.49
+     - 4.40
+
+Every condition met the rows. The comparator's own decision time at 1 mV, now taken at its RDY before the buffer,
+is 2.05 ns at slow and 2.06 ns at slow and cold.
+
 Simulator settings of the whole-circuit decks
 ---------------------------------------------
 
