@@ -132,6 +132,24 @@ Enumerated state in a conditional
    Icarus 13 refused an assignment of a conditional expression to the enumerated state. It is written as an
    if/else.
 
+DEC too late for the SAR register
+   The first routed logic missed setup by 0.86 ns at slow and 0.21 ns at fast. DEC settled only 0.18 to 0.36 ns
+   before RDY at the logic's pins, and the mapped path from DEC to the SAR flip-flops was five cells (1.36 ns at
+   slow), against 0.46 ns of clock-tree latency. The whole-circuit benches never showed it, because d_cosim has no
+   gate delay. The logic now computes the next SAR state for both decisions and lets DEC select last, the ready
+   buffer delays RDY to the logic by 0.37 to 0.77 ns, and the loop delay's capacitor went from 56 to 68 units to
+   give the DAC that time back. Setup slack is now +0.26 ns at slow and +0.28 ns at fast.
+
+Port buffers of the flow
+   The stock flow buffered every port with clkdlybuf4s15_1, a delay cell, which cost 0.59 ns at slow on each DAC
+   path. The flow now names buf_4 for its port buffers.
+
+Timing exceptions that emptied a report
+   A crossing exception written from the RDY clock silently removed OpenSTA's pulse-width checks of RDY, and a
+   derate given without its delay types also derated Liberty's checks, cutting the minimum pulse by 5 %. The
+   exceptions now name the registers of each clock, and the derate names cell and net delays. An input delay
+   given with -max and -min in one command was misread, so they are two commands.
+
 Testbenches
 -----------
 
