@@ -1,7 +1,7 @@
 PYTHON ?= python3
 YOSYS ?= yosys
 
-.PHONY: all rtl layout pictures setup measure test clean
+.PHONY: all rtl layout pictures plots setup measure test clean
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = comparator sampler
@@ -41,8 +41,12 @@ build/layout/%.gds: layout/%.tcl
 # the layout pictures in doc/ are made from the built GDS
 pictures: $(LAYOUTS:%=doc/%.png)
 
-doc/%.png: build/layout/%.gds layout/render.py
+$(LAYOUTS:%=doc/%.png): doc/%.png: build/layout/%.gds layout/render.py
 	$(PYTHON) layout/render.py $*
+
+# the datasheet's curves in doc/ are made from the records of the last signoff run of signoff/rutherm.toml
+plots: setup
+	$(PYTHON) doc/records.py
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
