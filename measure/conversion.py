@@ -67,15 +67,17 @@ def analyse(data, vdd):
     figures["bridge_energy_ratio"] = energy_ratio
 
     end = min(done + 20e-9, t[-1])
-    charge = (value_at(t, data["q_vdd"], end) - value_at(t, data["q_vdd"], start)
-              + value_at(t, data["q_vddb"], end) - value_at(t, data["q_vddb"], start))
-    transistor = vdd * charge * 1e9
+    core = vdd * (value_at(t, data["q_vdd"], end) - value_at(t, data["q_vdd"], start)) * 1e9
+    bridge = vdd * (value_at(t, data["q_vddb"], end) - value_at(t, data["q_vddb"], start)) * 1e9
+    transistor = core + bridge
     window = (t >= start) & (t <= done)
     clock_edges = crossings(t[window], data["clk"][window], half, "rise").size
     toggle = data["ready_toggle"][window]
     ready_edges = crossings(t[window], toggle, 0.5, "rise").size + crossings(t[window], toggle, 0.5, "fall").size
     logic_part = logic.energy_nj(data, vdd, windows, (code1, code2, round(2 * difference)))
     figures["energy_transistor_nj"] = transistor
+    figures["energy_bridge_nj"] = bridge
+    figures["energy_core_nj"] = core
     figures["energy_logic_nj"] = logic_part
     figures["energy_nj"] = transistor + logic_part
     figures["clock_edges"] = clock_edges

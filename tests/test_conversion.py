@@ -36,8 +36,10 @@ def test_transistor_energy_counts_both_supplies(tmp_path, monkeypatch):
     quiet = figures(tmp_path, monkeypatch, core_power=0.0)["energy_transistor_nj"]
     bridge = 2 * 1.1 * 1.8 ** 2 / 10e3 * 1.35e-6 * 1e9
     assert quiet == pytest.approx(bridge, rel=0.01)
-    loud = figures(tmp_path, monkeypatch, core_power=200e-6)["energy_transistor_nj"]
-    assert loud - quiet == pytest.approx(200e-6 * 3.3e-6 * 1e9, rel=0.01)
+    loud = figures(tmp_path, monkeypatch, core_power=200e-6)
+    assert loud["energy_transistor_nj"] - quiet == pytest.approx(200e-6 * 3.3e-6 * 1e9, rel=0.01)
+    assert loud["energy_bridge_nj"] == pytest.approx(bridge, rel=0.01)
+    assert loud["energy_core_nj"] == pytest.approx(200e-6 * 3.3e-6 * 1e9, rel=0.01)
 
 
 def test_slow_settling_is_seen_on_either_node(tmp_path, monkeypatch):
