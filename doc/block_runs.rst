@@ -462,6 +462,39 @@ same time, because at slow and cold the loop delay of 8.1 ns no longer fitted th
 Every condition met the rows. The comparator's own decision time at 1 mV, now taken at its RDY before the buffer,
 is 2.05 ns at slow and 2.06 ns at slow and cold.
 
+Rate
+----
+
+The stretch row asks for 400 kS/s at typical, 2.5 us a measurement, or 40 CLK at 16 MHz. The sequence takes
+4 CLK to take START, then for each polarity 22 + TON CLK of bridge on-time, about 3 CLK of conversion and 2 CLK of
+copy and gap, so 44 CLK even at TON = -8, and the on-time is the only part that can shrink. Three runs of the
+conversion bench at typical (signoff sim, commit 53edf81, TON pins tied in a copy of benches/rutherm_bench.inc)
+recorded it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - TON
+     - Rate (kS/s, min 400)
+     - Bridge on-time (tau, min 9)
+     - D1 - D2 against ideal (LSB)
+   * - 0
+     - 271
+     - 14.3
+     - 0.01
+   * - -4
+     - 313
+     - 11.6
+     - 0.01
+   * - -8
+     - 371
+     - 8.89
+     - 0.01
+
+At TON = -8 the bridge no longer settles for 9 tau, even at typical. The row is out of reach at 16 MHz with this
+sequence, and stays unmet at 271 kS/s, the rate of the default on-time. A faster rate needs an on-time that tracks
+the bridge's time constant, or a faster CLK, which is later work.
+
 Simulator settings of the whole-circuit decks
 ---------------------------------------------
 
