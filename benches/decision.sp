@@ -33,13 +33,13 @@ xcmp inp inn clk dec rdy_comparator vdd vss comparator
 crdy_comparator rdy_comparator vss 5f
 xready rdy_comparator rdy vdd vss readybuffer
 
-* logic inputs and their wires
+* logic inputs and their wires: the routed logic's pins and wire (its SPEF) and 15 fF to the analog blocks
 xldp decl dec vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xldn decl dec vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-cdec dec vss 15f
+cdec dec vss 46f
 xlrp rdyl rdy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlrn rdyl rdy vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-crdy rdy vss 15f
+crdy rdy vss 29f
 
 .save v(clk) v(rdy_comparator) v(rdy) v(dec)
 .tran 5p 50n

@@ -57,8 +57,9 @@ xloop CMP_EN rdy_comparator GO VDD 0 loopdelay
 xready rdy_comparator RDY VDD 0 readybuffer
 cw_go GO 0 10f
 cw_rdy_comparator rdy_comparator 0 5f
-cw_rdy RDY 0 15f
-cw_dec DEC 0 15f
+* 15 fF to the logic, and the routed logic's own wire and pins (its SPEF)
+cw_rdy RDY 0 23f
+cw_dec DEC 0 48f
 
 * mapped path: clock root and leaf, reset flip-flop, and with CONV, output buffer
 * the root also drives the other leaf (7.4 fF), and the leaf 11 more flip-flops (1.8 fF each) and 20 fF of wire
@@ -73,6 +74,8 @@ xtree rdy_root 0 0 VDD VDD rdy_tree sky130_fd_sc_hd__clkbuf_16
 ctree rdy_tree 0 40f
 xflop5 rdy_tree D RESET_B 0 0 VDD VDD q5 sky130_fd_sc_hd__dfrtp_1
 xflop6 rdy_tree D RESET_B 0 0 VDD VDD q6 sky130_fd_sc_hd__dfrtp_1
+cq5 q5 0 9f
+cq6 q6 0 9f
 xgate5 q5 CONV 0 0 VDD VDD u5 sky130_fd_sc_hd__and2_1
 xgate6 q6 CONV 0 0 VDD VDD u6 sky130_fd_sc_hd__and2_1
 xout5 u5 0 0 VDD VDD DAC_U5 sky130_fd_sc_hd__buf_4

@@ -1,8 +1,8 @@
 * control logic in d_cosim, with its input and output gates
 * the co-simulation has no gate delay, so the output delay stands for the mapped path from RDY to a DAC control
-* (clock root and leaf, flip-flop, gate, output buffer), which the loop bench measures at 1.65 ns slow, 1.0 ns
-* typical and 0.7 ns fast; the input bridge and the output edges make up the rest (the corners differ in supply)
-.param tlogic = {vdd < 1.7 ? 1.5n : (vdd > 1.9 ? 0.55n : 0.85n)}
+* (clock root and leaf, flip-flop, gate, output buffer), which the loop bench measures at 1.8 ns slow, 1.1 ns
+* typical and 0.74 ns fast; the input bridge and the output edges make up the rest (the corners differ in supply)
+.param tlogic = {vdd < 1.7 ? 1.65n : (vdd > 1.9 ? 0.6n : 0.95n)}
 
 alogic_in [CLK RST_N START TEST TON3 TON2 TON1 TON0 RDY DEC]
 + [l_clk l_rst_n l_start l_test l_ton3 l_ton2 l_ton1 l_ton0 l_rdy l_dec] logic_in
@@ -51,9 +51,9 @@ r_b0 o_b0 DAC_B0 1k
 r_lsb o_lsb DAC_LSB 1k
 r_half o_half DAC_HALF 1k
 
-* input pins of the logic
-c_rdy_pin RDY 0 2f
-c_dec_pin DEC 0 2f
+* input pins of the routed logic with their wire (its SPEF): a clkbuf_16 on RDY, two buf_16 on DEC
+c_rdy_pin RDY 0 16f
+c_dec_pin DEC 0 33f
 
 * results as numbers, for the measurement (1 V a unit, DIFF in half codes)
 aresult [l_done l_err l_d2_9 l_d2_8 l_d2_7 l_d2_6 l_d2_5 l_d2_4 l_d2_3 l_d2_2 l_d2_1 l_d2_0 l_d1_9 l_d1_8

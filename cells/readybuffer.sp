@@ -1,5 +1,5 @@
 * ready buffer to the logic
-* the two inverters delay RDY to the SAR register by about 0.35 ns (fast) to 1 ns (slow), so that DEC settles ahead
+* the two inverters delay RDY to the SAR register by about 0.5 ns (fast) to 1.0 ns (slow), so that DEC settles ahead
 * of the register's clock by more than the mapped path from DEC to its flip-flops
 .subckt readybuffer IN OUT VDD VSS
 xi1p mid IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -395,9 +395,10 @@ Ready buffer and loop delay
 The ready buffer (cells/readybuffer.sp) went in, and the loop delay's capacitor went from 56 to 68 units, after the
 OpenROAD flow showed that DEC reached the SAR register too late (doc/failures.rst). Their block benches, the decision
 bench and the loop bench were then run again at every condition, by hand with benches/blocks/blocks.toml, on the
-extracted comparator and sampler. The figures in the tables above for the loop delay, the decision and the loop are
-from the design before this change. The decision bench's three enable windows were lengthened to 12 to 15 ns at the
-same time, because at slow and cold the loop delay of 8.1 ns no longer fitted the first one.
+extracted comparator and sampler, with DEC and RDY loaded by the routed logic's pins and wire from its SPEF (33 fF
+and 16 fF) besides 15 fF to the analog blocks. The figures in the tables above for the loop delay, the decision and
+the loop are from the design before this change. The decision bench's three enable windows were lengthened to 12
+to 15 ns at the same time, because at slow and cold the loop delay of 8.1 ns no longer fitted the first one.
 
 .. list-table::
    :header-rows: 1
@@ -410,57 +411,57 @@ same time, because at slow and cold the loop delay of 8.1 ns no longer fitted th
      - DAC settled before the next decision (ns, min 0.5)
      - Decision cycle (ns)
    * - typical
-     - 0.52, 0.55
+     - 0.69, 0.59
      - 4.06
-     - 0.76
-     - 1.44
-     - 1.46
-     - 4.86
+     - 0.96
+     - 1.33
+     - 1.30
+     - 4.76
    * - slow
-     - 0.77, 0.73
+     - 0.99, 0.71
      - 6.95
-     - 1.13
-     - 2.15
-     - 2.46
-     - 8.22
+     - 1.40
+     - 2.04
+     - 2.19
+     - 8.08
    * - fast
-     - 0.37, 0.41
+     - 0.50, 0.47
      - 2.55
-     - 0.55
-     - 1.02
-     - 0.92
-     - 3.11
+     - 0.69
+     - 0.95
+     - 0.82
+     - 3.04
    * - slow and cold
-     - 0.75, 0.75
+     - 1.02, 0.71
      - 8.05
-     - 1.11
-     - 2.08
-     - 3.93
-     - 9.21
+     - 1.43
+     - 1.89
+     - 3.65
+     - 9.05
    * - fast and hot at low supply
-     - 0.59, 0.62
+     - 0.78, 0.65
      - 3.32
-     - 0.86
-     - 1.69
-     - 0.98
-     - 4.28
+     - 1.08
+     - 1.59
+     - 0.77
+     - 4.17
    * - slow, passives low
-     - 0.77, 0.73
+     - 0.99, 0.71
      - 4.67
-     - 1.13
-     - 2.15
-     - 1.50
-     - 5.93
+     - 1.40
+     - 2.04
+     - 1.26
+     - 5.81
    * - fast, passives high
-     - 0.37, 0.41
+     - 0.50, 0.47
      - 3.84
-     - 0.55
-     - 1.02
-     - 1.49
-     - 4.40
+     - 0.69
+     - 0.95
+     - 1.34
+     - 4.33
 
-Every condition met the rows. The comparator's own decision time at 1 mV, now taken at its RDY before the buffer,
-is 2.05 ns at slow and 2.06 ns at slow and cold.
+Every condition met the rows. The buffer's slower rising edge shortens RDY by up to 0.3 ns. The comparator's own
+decision time at 1 mV, taken at its RDY before the buffer, is 2.16 ns at slow and 2.19 ns at slow and cold.
 
 Rate
 ----

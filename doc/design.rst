@@ -74,15 +74,15 @@ the DAC and the DAC settles. That delay is a weak PMOS stack charging 68 units o
 follows the DAC drivers over the corners.
 
 The comparator's RDY reaches the logic through the ready buffer, two inverters of 0.5 um channel length that delay
-it by 0.37 ns (fast) to 0.77 ns (slow). DEC therefore settles 0.55 ns (fast) to 1.13 ns (slow) before the SAR
-register's clock rises at the logic's pin, more than the mapped path from DEC to the register's flip-flops less the
-clock tree's latency. The logic computes the register's next state for both decisions and lets DEC select between
-them last, to keep that path short.
+its rising edge by 0.5 ns (fast) to 1.0 ns (slow). DEC therefore settles 0.69 ns (fast) to 1.40 ns (slow) before
+the SAR register's clock rises at the logic's pin, more than the routed path from DEC to the register's flip-flops
+(four cells, 1.15 ns at slow) less the clock tree's latency. The RTL computes the register's next state for both
+decisions and selects by DEC, but synthesis reshapes that into enable flip-flops, so the buffer gives the margin.
 
 The loop bench drives two unary segments, the largest step that the SAR makes after a decision, through the ready
 buffer and the cells that the RDY-to-DAC path maps to in sky130_fd_sc_hd (a clkbuf_16 root and leaf, dfrtp_1,
-and2_1 and buf_4, extracted from the kit's layouts), and the DAC is then within a quarter code 0.9 ns (fast) to
-2.5 ns (slow) before the next decision starts.
+and2_1 and buf_4, extracted from the kit's layouts), and the DAC is then within a quarter code 0.8 ns (fast) to
+2.2 ns (slow) before the next decision starts.
 
 Drawn blocks
 ------------

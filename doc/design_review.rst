@@ -175,6 +175,19 @@ Review of the first whole circuit
      - tests/test_charge_model.py (offset swept over one code: within 0.5 LSB, and within 0.54 LSB with a
        0.6 fF middle node; without the half decision it reaches 0.95); the slow linearity repeated with an
        offset source of 157 and 177 uV (0.40 and 0.45 code), 0.41 LSB as without it (doc/block_runs.rst).
+   * - L13
+     - The routed logic missed setup from DEC to the SAR register by 0.86 ns at slow and 0.21 ns at fast: DEC led
+       RDY by only 0.18 to 0.36 ns, and d_cosim, which has no gate delay, had hidden it. Found by the flow bench,
+       and the change reviewed again afterwards.
+     - Serious
+     - The ready buffer delays RDY to the logic, the loop delay's capacitor went from 56 to 68 units, and each
+       corner is timed at its own decision cycle with the tighter figures of its passives. The second review
+       found three minor faults, all mended: the documents claimed that DEC stays the last select after
+       synthesis, the slow timing used the passives-high figures only, and the decision and loop benches loaded
+       DEC and RDY more lightly than the routed logic.
+     - flow_setup_slack and flow_hold_slack (flow bench); decision_before_ready, rdy_width and loop_margin at
+       every corner; the ready buffer, decision and loop at every condition (doc/block_runs.rst); a yosys
+       equivalence proof of the old and new SAR register, run in the review.
    * - L3
      - A comparator that stops answering ends in DONE with codes that look valid.
      - Serious

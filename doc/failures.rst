@@ -136,9 +136,9 @@ DEC too late for the SAR register
    The first routed logic missed setup by 0.86 ns at slow and 0.21 ns at fast. DEC settled only 0.18 to 0.36 ns
    before RDY at the logic's pins, and the mapped path from DEC to the SAR flip-flops was five cells (1.36 ns at
    slow), against 0.46 ns of clock-tree latency. The whole-circuit benches never showed it, because d_cosim has no
-   gate delay. The logic now computes the next SAR state for both decisions and lets DEC select last, the ready
-   buffer delays RDY to the logic by 0.37 to 0.77 ns, and the loop delay's capacitor went from 56 to 68 units to
-   give the DAC that time back. Setup slack is now +0.26 ns at slow and +0.28 ns at fast.
+   gate delay. The ready buffer now delays RDY to the logic by 0.5 to 1.0 ns, and the loop delay's capacitor went
+   from 56 to 68 units to give the DAC that time back. The RTL also computes the next SAR state for both decisions
+   and selects by DEC, which shortened the path, though synthesis does not keep DEC as the last select.
 
 Port buffers of the flow
    The stock flow buffered every port with clkdlybuf4s15_1, a delay cell, which cost 0.59 ns at slow on each DAC

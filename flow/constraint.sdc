@@ -1,17 +1,19 @@
-# analog figures from the whole-circuit decision and loop benches (signoff sim, extracted comparator and sampler,
-# the other blocks schematics, after the ready buffer went in), in ns: RDY high pulse, RDY 10-90 edge, DEC settled
-# before RDY rises, RDY to DAC control through the mapped path in the loop bench, the loop margin that this path
-# left, and the decision cycle from RDY to RDY
+# analog figures from the decision and loop benches (signoff sim of benches/blocks/blocks.toml, extracted comparator
+# and sampler, the other blocks schematics, with the routed logic's pin and wire loads), in ns: RDY high pulse, RDY
+# 10-90 edge, DEC settled before RDY rises, RDY to DAC control through the mapped path in the loop bench, the loop
+# margin that this path left, and the decision cycle from RDY to RDY. Each Liberty corner stands for every analog
+# condition on its side, so slow takes the tighter figure of ss with passives high and low (the low ones give the
+# short loop delay and cycle), and fast that of ff with passives low and high
 set analog {
-  fast {pulse 1.02 edge 0.23 decision_lead 0.55 logic 0.68 loop_margin 0.92 cycle 3.11}
-  slow {pulse 2.15 edge 0.42 decision_lead 1.13 logic 1.65 loop_margin 2.46 cycle 8.22}
+  fast {pulse 0.946 edge 0.39 decision_lead 0.69 logic 0.74 loop_margin 0.82 cycle 3.04}
+  slow {pulse 2.04 edge 0.71 decision_lead 1.40 logic 1.81 loop_margin 1.26 cycle 5.81}
 }
 set loop_margin_min 0.5
 
 # corner figures
 # a session that times one corner sets timing_corner to its name. The flow times both corners against this one
 # file in one session, so it takes the tighter figure of each pair. The DAC budget is the exception, because the
-# fast budget (1.10 ns) is shorter than the slow corner's own simulated path (1.65 ns). The flow repairs against
+# fast budget (1.06 ns) is shorter than the slow corner's own simulated path (1.81 ns). The flow repairs against
 # the slow budget, and measure.flow holds each corner to its own
 if {[info exists ::timing_corner]} {
   set figures [dict get $analog $::timing_corner]

@@ -4,8 +4,8 @@ vin in0 0 pulse(0 {vdd} 2n 80p 80p 1n 10n)
 rin in0 in 100
 cin in 0 15f
 xbuf in out vdd 0 readybuffer
-* clkbuf_16 input and 15 fF of wire
-cload out 0 17.5f
+* the routed logic's clkbuf_16 input and wire, and 15 fF to the logic
+cload out 0 31f
 .tran 5p 8n
 .csparam vsup = {vdd}
 .control
