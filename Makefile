@@ -55,11 +55,13 @@ measure: setup rtl layout
 	signoff sim signoff/rutherm.toml conversion --corner typical --samples 0
 
 # every configuration in signoff/; a failed one does not stop the others
+# four simulations at a time: with eight at once each whole-circuit run took about 1.6 times the CPU time
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_JOBS ?= 4
 
 test: setup rtl layout
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

@@ -6,7 +6,7 @@ switched on only while it is sampled, its outputs are sampled onto the bottom pl
 10-bit asynchronous SAR ADC with a half-code decision converts the held charge. Every measurement reads the bridge
 twice, once with its supplies reversed, and reports both codes and their difference, in which comparator offset,
 charge injection and flicker noise cancel. Bridge and DAC both work from VDD, so the result is ratiometric and needs
-no reference voltage. Rutherm draws no static bias: between measurements only leakage flows.
+no reference voltage. Rutherm draws no static bias, so between measurements only leakage flows.
 
 A production test mode replaces the bridge with an external differential input, crossed between the two
 conversions, so that the converter can be checked without a temperature chamber.
@@ -20,11 +20,11 @@ Block diagram
                        |                                 |                          |
    sensor ---+---[ bridge ]---VP, VN---[ test mux ]---AP, AN---[ sampler ]---bottom plates---[ DAC ]---TOPP, TOPN
    SNS, SNSB |                               |                                              |            |
-             |                          VINP, VINN                          DAC_U, DAC_B, DAC_LSB,  [ comparator ]
-             |                                                              DAC_HALF, CONV               |  DEC, RDY
-             |                                                                     |                     |
-             +---------------------- rutherm_ctrl: CLK sequencer, RDY-clocked SAR register <--------------+
-                                                                                               GO from the loop delay
+             |                          VINP, VINN                          DAC_U, DAC_B, DAC_LSB,  [ comparator ]--GO--[ loop delay ]
+             |                                                              DAC_HALF, CONV           |         |
+             |                                                                     |                 DEC   [ ready buffer ]
+             |                                                                     |                  |          | RDY
+             +---------------------- rutherm_ctrl: CLK sequencer, RDY-clocked SAR register <---------+----------+
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -52,6 +52,9 @@ Block diagram
    * - loop delay
      - cells/loopdelay.sp
      - makes the comparator clock GO from RDY and CMP_EN, with a ready hold and a DAC-tracking reset delay
+   * - ready buffer
+     - cells/readybuffer.sp
+     - two inverters that delay RDY to the logic, so that DEC settles ahead of the SAR register's clock
    * - control logic
      - rtl/rutherm_ctrl.sv
      - sequencer on CLK and SAR register on RDY, mapped to sky130_fd_sc_hd
@@ -163,7 +166,191 @@ SAR register, so the toggle trace changes at every decision.
 Results
 -------
 
-RESULTS_TABLE
+Every figure below is from the CI run of commit abe1a90 (`make test` on a clean clone), the worst over the corners
+that the row names: typical (tt, 1.8 V, 25 C), slow (ss, 1.62 V, 100 C, res and cap high) and fast (ff, 1.98 V,
+0 C, res and cap low). "Mixed" figures simulate the extracted comparator and sampler with the other blocks as
+schematics, and signoff labels them "on the schematic". Rows marked "project" are the project's own. Per-corner
+figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 6 9 9 16 10
+
+   * - Row
+     - Limit
+     - Unit
+     - Worst
+     - Corner
+     - Source
+     - Bench
+   * - D1 - D2 against the ideal ratio, uncorrected
+     - max 2
+     - LSB
+     - 0.28
+     - slow
+     - mixed
+     - conversion
+   * - D1 - D2 against the ideal ratio at 0, 25, 50, 75 and 100 C, after correction at 50 C
+     - max 2
+     - LSB
+     - 0.41
+     - slow
+     - mixed
+     - linearity
+   * - Measurement time, START to DONE
+     - max 5
+     - us
+     - 3.82
+     - slow
+     - mixed
+     - linearity
+   * - Bridge on-time over tau = 0.5 R_ref (C_p + C_DAC)
+     - min 9
+     - tau
+     - 9.58
+     - slow
+     - mixed
+     - conversion
+   * - Bridge energy over VDD^2 t_on / R_ref
+     - min 0.9, max 1.3
+     - 
+     - 0.98 and 1.11
+     - fast and slow
+     - mixed
+     - conversion
+   * - Comparator decision at 1 mV overdrive
+     - max 4
+     - ns
+     - 2.16
+     - slow
+     - mixed (extracted comparator)
+     - decision
+   * - Sigma of D1 - D2 at 50 C, 24 mismatch samples, before trim
+     - max 4
+     - LSB
+     - 1.74
+     - typical
+     - mixed
+     - conversion
+   * - Energy per measurement
+     - max 1.5
+     - nJ
+     - 1.29
+     - typical
+     - mixed, logic from the mapped netlist
+     - conversion
+   * - Test mode, (D1 - D2)/2 against ideal at -150, -85, 5, 70 and 150 mV
+     - max 2
+     - LSB
+     - 0.20
+     - fast
+     - mixed
+     - testmode
+   * - RMS noise of D1 - D2 without oversampling (estimate)
+     - max 1
+     - LSB
+     - 0.69
+     - slow
+     - model
+     - noise
+   * - Noise as temperature (stretch, estimate)
+     - none
+     - mK
+     - 367
+     - slow
+     - model
+     - noise
+   * - Model against transistors, D1 - D2 at the five temperatures
+     - max 1
+     - LSB
+     - 0.5
+     - typical
+     - model and mixed
+     - model
+   * - Logic bench, failed checks
+     - max 0
+     - count
+     - 0
+     - none
+     - RTL in Icarus
+     - logic
+   * - Outputs unknown after reset
+     - max 0
+     - count
+     - 0
+     - none
+     - RTL in Icarus
+     - logic
+   * - Routing violations of the logic
+     - max 0
+     - count
+     - 0
+     - none
+     - routed netlist
+     - flow
+   * - Setup slack, 5 % derate
+     - min 0
+     - ns
+     - 0.26
+     - slow
+     - routed netlist
+     - flow
+   * - Hold slack, 5 % derate
+     - min 0
+     - ns
+     - 0.21
+     - fast
+     - routed netlist
+     - flow
+   * - Sleep power at 25 C (stretch)
+     - max 20
+     - nW
+     - 11.6
+     - typical
+     - mixed, logic from Liberty
+     - sleep
+   * - Rate (stretch, unmet)
+     - min 400
+     - kS/s
+     - 271
+     - typical
+     - mixed
+     - conversion
+   * - DEC settled before RDY (project)
+     - min 0
+     - ns
+     - 0.69
+     - fast
+     - mixed
+     - decision
+   * - RDY high pulse (project)
+     - min 0.7
+     - ns
+     - 0.95
+     - fast
+     - mixed
+     - decision
+   * - DAC settled before the next decision (project)
+     - min 0.5
+     - ns
+     - 0.82
+     - fast
+     - mixed
+     - loop
+   * - Comparator alone, decision at 1 mV (comparator.toml)
+     - max 4
+     - ns
+     - 2.04
+     - slow
+     - extracted
+     - decision
+   * - Worst bottom-plate time constant at 0 and 100 C (sampler.toml, project)
+     - max 5
+     - ns
+     - 3.91
+     - slow
+     - extracted
+     - sampler_tau
 
 Reading a temperature
 ---------------------
@@ -179,27 +366,100 @@ so the ratio of sensor to reference is
 The references are res_high_po, which rises by about 0.055 %/C near 50 C, so the bridge sees the sensor's 0.17 %/C
 less that, about 0.115 %/C. D1 - D2 then spans about 236 codes from 0 to 100 C, or 0.42 C per code on average. A
 temperature-flat reference would give 350 codes and 0.3 C per code, which is what the specification's headline
-figure assumes; the kit has no flat resistor that matches the sensor.
+figure assumes.
 
-One-point correction removes the part's offset. At a known temperature T_cal (50 C in the rows below) the part
+One-point correction removes the part's offset. At a known temperature T_cal (50 C in the linearity row) the part
 reads DIFF_cal. Afterwards
 
     T = T_cal + 0.42 C x (DIFF - DIFF_cal) / 2
 
-is a first estimate. The slope falls from 2.9 codes per C at 0 C to 1.9 codes per C at 100 C, so the straight
-line is up to about 5 C off at the ends of the range. An accurate reading inverts the ratio above with the sensor's
-law and the kit's law for res_high_po (fitted by the model bench at each corner), after scaling the reference so
-that the ratio at T_cal matches. The linearity row below is defined that way, against the ideal ratio.
+is a first estimate. The slope falls from 2.9 codes per C at 0 C to 1.9 codes per C at 100 C, so with T_cal =
+50 C the straight line is 5 to 6 C off at the ends of the range. An accurate reading removes the offset found at
+T_cal and inverts the ratio above with the sensor's law and the kit's law for res_high_po (the model bench fits
+both at each corner). The linearity row is defined that way: D1 - D2 against the ideal ratio of the simulated
+resistors, after the offset at 50 C is removed.
 
 Energy
 ------
 
-ENERGY_TABLE
+Energy is drawn only during a measurement. The figures below are from the typical conversion run of the CI run of
+commit abe1a90 (tt, 1.8 V, 25 C, comparator and sampler extracted, the other blocks schematics). The logic draws no
+current in d_cosim, so its share is the mapped netlist replayed in Icarus with the run's inputs and decisions, each
+cell's Liberty energy summed over its edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Energy per measurement (nJ)
+     - Source
+   * - bridge (VDDB), both polarities
+     - 0.945
+     - transistors
+   * - sampler, DAC, comparator, loop delay and test mux (VDD)
+     - 0.070
+     - transistors
+   * - control logic
+     - 0.275
+     - mapped netlist and Liberty
+   * - total (row energy, max 1.5 nJ at typical)
+     - 1.290
+     -
+
+The bridge takes VDD^2 t_on / R_ref per polarity within 2 to 7 % (the row bridge_energy), so a shorter on-time
+(TON below 0) saves energy in proportion, at the cost of settling. At the fast corner the total is 1.72 nJ and at
+the slow corner 0.95 nJ; the energy row is specified at typical only. In sleep the interface leaks about 11 nW at
+25 C (9.9 nW analog, 1.7 nW logic from the mapped netlist's Liberty leakage).
 
 Noise
 -----
 
-NOISE_TEXT
+The noise of D1 - D2 without oversampling is an estimate, because ngspice has no periodic noise analysis and its
+devices are silent in transient. The comparator's input noise comes from .noise with the comparator held at the
+point of its integration where it decides, over the integration window, and the sampled noise from .noise of the
+network that tracks the bridge. The model adds both to its conversions, over 16 inputs spread across one code with
+128 measurements each, so that quantization enters at every phase. Figures of the noise bench in the CI run of
+commit abe1a90 (comparator and sampler extracted, the other blocks schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - comparator input noise, one decision (uV rms)
+     - 189
+     - 206
+     - 200
+   * - sampled noise, one side (uV rms)
+     - 15.8
+     - 15.6
+     - 17.1
+   * - quantization alone (LSB rms)
+     - 0.29
+     - 0.29
+     - 0.29
+   * - comparator noise with quantization (LSB rms)
+     - 0.55
+     - 0.68
+     - 0.58
+   * - sampled noise with quantization (LSB rms)
+     - 0.26
+     - 0.26
+     - 0.25
+   * - D1 - D2, all sources (LSB rms, row noise, max 1)
+     - 0.55
+     - 0.69
+     - 0.56
+   * - temperature equivalent (mK rms)
+     - 211
+     - 367
+     - 196
+
+The input pair makes 99 % of the comparator's noise. The sampled noise is close to kT/C on the DAC's 16 pF, and the
+bench fails if the res_high_po references make no noise in .noise. Averaging N measurements lowers the noise by
+the square root of N, which oversampling (later work) would use.
 
 .. image:: noise.png
    :width: 60%
@@ -207,9 +467,12 @@ NOISE_TEXT
 Timing
 ------
 
-The comparator decides in 2.1 ns at 1 mV at the slow corner (ss, 1.62 V, 100 C), and RDY stays high for at
-least 1.0 ns, against the 0.47 ns minimum pulse of the SAR register's flip-flops. After each decision the DAC is
-within a quarter code at least 1.0 ns before the next decision starts.
+The comparator decides in 2.16 ns at 1 mV at the slow corner (ss, 1.62 V, 100 C). RDY reaches the logic through
+the ready buffer, stays high for at least 0.95 ns against the 0.47 ns minimum pulse of the SAR register's
+flip-flops, and rises at least 0.69 ns after DEC has settled. After each decision the DAC is within a quarter code
+at least 0.82 ns before the next decision starts. The logic routes on sky130_fd_sc_hd with no violation, and its
+worst slack with a 5 % derate is +0.26 ns (setup, slow) and +0.21 ns (hold, fast). The plot gives the decision
+time and the RDY pulse (decision bench) and the DAC's margin (loop bench) at the three corners.
 
 .. image:: timing.png
    :width: 60%
