@@ -352,6 +352,18 @@ figures are in the README.
      - extracted
      - sampler_tau
 
+Linearity of a part
+-------------------
+
+The linearity row is held on the nominal circuit. The model bench (typical corner, CI run of commit abe1a90) also
+runs the model, with its parameters from that corner's block runs, over what differs from part to part. With the
+comparator offset spread across one code in eight steps, the worst linearity after the 50 C correction is
+0.45 LSB, as for the nominal circuit. Over 16 parts whose three references carry the kit's mismatch (0.075 %
+sigma for one reference, drawn from 48 replicas), at each of those offsets, the worst is 0.70 LSB against each
+part's own resistors, and 0.70 LSB when every part is read against the nominal resistor laws after its own 50 C
+correction. The half-code decision keeps the quantization of D1 - D2 within half a code for every offset, which
+makes up most of these figures.
+
 Reading a temperature
 ---------------------
 

@@ -11,8 +11,8 @@ set analog {
 set loop_margin_min 0.5
 
 # corner figures
-# a session that times one corner sets timing_corner to its name. The flow times both corners against this one
-# file in one session, so it takes the tighter figure of each pair. The DAC budget is the exception, because the
+# a timing run of one corner sets timing_corner to its name. The flow times both corners against this one
+# file in one run, so it takes the tighter figure of each pair. The DAC budget is the exception, because the
 # fast budget (1.06 ns) is shorter than the slow corner's own simulated path (1.81 ns). The flow repairs against
 # the slow budget, and measure.flow holds each corner to its own
 if {[info exists ::timing_corner]} {

@@ -140,4 +140,8 @@ records of the last `signoff run signoff/rutherm.toml`, and `make pictures` the 
 `make test`, and `make test` prints signoff/pending at its end. benches/blocks/blocks.toml runs the block benches
 by hand (doc/block_runs.rst); CI does not run it.
 
-CI_TIMING
+One .ci/run on a clean clone of commit 32e636d, with an empty HOME and the 8 cores of the development machine, took
+3058 s of wall time and 165 CPU minutes (user plus sys), under the 180 CPU minutes that CI aims at and over its
+30-minute wall-time aim. Almost all of it is the 68 whole-circuit simulations of signoff/rutherm.toml (five of them
+in the planted fault short_reference), four at a time. Its figures equal those of the run of abe1a90 above. On a
+2-core machine the simulations alone would take about 80 minutes; this was not measured.
