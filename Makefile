@@ -1,7 +1,7 @@
 PYTHON ?= python3
 YOSYS ?= yosys
 
-.PHONY: all rtl layout pictures plots setup measure test clean
+.PHONY: all rtl layout flow pictures plots setup measure test clean
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = comparator sampler
@@ -14,7 +14,7 @@ build/rtl/rutherm_cosim: rtl/rutherm_ctrl.sv rtl/rutherm_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# the logic mapped to sky130_fd_sc_hd at typical, for the gate-level replay of its energy and for its leakage
+# the logic mapped to sky130_fd_sc_hd at typical, for the checks of its mapped registers
 LIBERTY_TYPICAL = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 build/rtl/rutherm_ctrl_mapped.v: rtl/rutherm_ctrl.sv
@@ -25,10 +25,17 @@ build/rtl/rutherm_ctrl_mapped.v: rtl/rutherm_ctrl.sv
 	  write_verilog -noattr rutherm_ctrl_mapped.v.tmp"
 	mv $@.tmp $@
 
-# the logic through the OpenROAD flow into build/flow, with its routing and slack figures
-.PHONY: flow
-flow:
-	$(PYTHON) -m measure.flow
+# the logic through the OpenROAD flow into build/flow: the routed netlist and SPEF that the flow, conversion and
+# sleep benches read; a changed source routes it again from the start
+FLOW_SOURCES = rtl/rutherm_ctrl.sv flow/config.mk flow/constraint.sdc flow/run.sh
+
+flow: build/flow/sources.sha256
+
+build/flow/sources.sha256: $(FLOW_SOURCES)
+	rm -rf build/flow
+	mkdir -p build/flow
+	flow/run.sh build/flow > build/flow/flow.log 2>&1 || { tail -30 build/flow/flow.log; exit 1; }
+	test -s $@
 
 # each script writes its cell's GDS into the folder it runs in
 layout: $(LAYOUTS:%=build/layout/%.gds)
@@ -51,7 +58,7 @@ plots: setup
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-measure: setup rtl layout
+measure: setup rtl layout flow
 	signoff sim signoff/rutherm.toml conversion --corner typical --samples 0
 
 # every configuration in signoff/; a failed one does not stop the others
@@ -59,7 +66,7 @@ measure: setup rtl layout
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS ?= 4
 
-test: setup rtl layout
+test: setup rtl layout flow
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -1,37 +1,22 @@
-# analog figures from the decision and loop benches (signoff sim of benches/blocks/blocks.toml, extracted comparator
-# and sampler, the other blocks schematics, with the routed logic's pin and wire loads), in ns: RDY high pulse, RDY
-# 10-90 edge, DEC settled before RDY rises, RDY to DAC control through the mapped path in the loop bench, the loop
-# margin that this path left, and the decision cycle from RDY to RDY. Each Liberty corner stands for every analog
-# condition on its side, so slow takes the tighter figure of ss with passives high and low (the low ones give the
-# short loop delay and cycle), and fast that of ff with passives low and high
-set analog {
-  fast {pulse 0.946 edge 0.39 decision_lead 0.69 logic 0.74 loop_margin 0.82 cycle 3.04}
-  slow {pulse 2.04 edge 0.71 decision_lead 1.40 logic 1.81 loop_margin 1.26 cycle 5.81}
-}
+# analog figures, in ns: RDY's high pulse and 20 to 80 % edge, DEC's edge, DEC settled before RDY rises (both at
+# the logic's pins), RDY to a DAC control through the mapped path of the loop bench, the loop margin that this path
+# left, and the decision cycle from RDY to the next GO
+# The timing check (measure.flow) sets analog_figures for its corner from the decision and loop decks, run at that
+# Liberty corner's own process, supply and temperature with the passives high and low, taking the tighter figure
+# of each. The routing build runs no deck, so it repairs against the limits of the rows that bound a figure
+# (rdy_width, decision_before_ready, loop_margin) and against targets for the rest
 set loop_margin_min 0.5
-
-# corner figures
-# a timing run of one corner sets timing_corner to its name. The flow times both corners against this one
-# file in one run, so it takes the tighter figure of each pair. The DAC budget is the exception, because the
-# fast budget (1.06 ns) is shorter than the slow corner's own simulated path (1.81 ns). The flow repairs against
-# the slow budget, and measure.flow holds each corner to its own
-if {[info exists ::timing_corner]} {
-  set figures [dict get $analog $::timing_corner]
+if {[info exists ::analog_figures]} {
+  set figures $::analog_figures
 } else {
-  set fast [dict get $analog fast]
-  set slow [dict get $analog slow]
-  set figures [dict create \
-    pulse [expr {min([dict get $fast pulse], [dict get $slow pulse])}] \
-    edge [expr {max([dict get $fast edge], [dict get $slow edge])}] \
-    decision_lead [expr {min([dict get $fast decision_lead], [dict get $slow decision_lead])}] \
-    logic [dict get $slow logic] loop_margin [dict get $slow loop_margin] \
-    cycle [expr {min([dict get $fast cycle], [dict get $slow cycle])}]]
+  set figures [dict create pulse 0.7 edge 0.85 dec_edge 0.3 decision_lead 0 logic 2.6 \
+    loop_margin $loop_margin_min cycle 3.0]
 }
 set dac_budget [expr {[dict get $figures logic] + [dict get $figures loop_margin] - $loop_margin_min}]
 
 # clocks
-# RDY repeats at the corner's decision cycle (the fast one in the flow), its high time is the corner's measured
-# pulse, and OpenSTA holds that pulse at every SAR flip-flop to its Liberty min_pulse_width at its real slew
+# RDY repeats at the decision cycle and is high for the pulse, which OpenSTA holds at every SAR flip-flop to its
+# Liberty min_pulse_width at its real slew
 set clk_period 62.5
 set rdy_period [dict get $figures cycle]
 create_clock -name clk -period $clk_period [get_ports clk]
@@ -40,9 +25,9 @@ create_clock -name rdy -period $rdy_period -waveform [list 0 [dict get $figures 
 create_clock -name start -period 5000 [get_ports start]
 
 # drivers and loads
-# the comparator drives RDY and DEC; Liberty slews are 20 to 80%, three quarters of the 10 to 90% edge
-set comparator_slew [expr {0.75 * [dict get $figures edge]}]
-set_input_transition $comparator_slew [get_ports {rdy dec}]
+# the comparator drives RDY and DEC; Liberty slews are 20 to 80 %, as the decks measure them
+set_input_transition [dict get $figures edge] [get_ports rdy]
+set_input_transition [dict get $figures dec_edge] [get_ports dec]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {clk start rst_n test ton[*]}]
 set dac_pins [get_ports {dac_u[*] dac_b[*] dac_lsb dac_half}]
 set controls [get_ports {enda_hi endb_hi mux_test mux_swap samp_top conv}]
@@ -57,13 +42,13 @@ set_timing_derate -early -cell_delay -net_delay 0.95
 set_timing_derate -late -cell_delay -net_delay 1.05
 
 # comparator decision
-# DEC is captured on RDY's rising edge, which it leads by the decision bench's margin, and the decision latch
+# DEC is captured on RDY's rising edge, which it leads by the decision deck's margin, and the decision latch
 # holds it at least while RDY is high
 set_input_delay -max [expr {$rdy_period - [dict get $figures decision_lead]}] -clock rdy [get_ports dec]
 set_input_delay -min [dict get $figures pulse] -clock rdy [get_ports dec]
 
 # DAC controls against GO
-# every DAC control must settle within the loop bench's RDY-to-DAC delay plus the loop margin that it left above
+# every DAC control must settle within the loop deck's RDY-to-DAC delay plus the loop margin that it left above
 # the row's 0.5 ns, counted from RDY's rising edge at the pin
 set_output_delay -max [expr {$rdy_period - $dac_budget}] -clock rdy $dac_pins
 set_output_delay -min 0 -clock rdy $dac_pins

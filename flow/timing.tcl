@@ -1,6 +1,7 @@
-# final timing of the routed logic at one corner: sta flow/timing.tcl, with TIMING_CORNER, LIBERTY, NETLIST, SPEF
-# and SDC in the environment; the report goes to standard output
+# final timing of the routed logic at one corner: sta flow/timing.tcl, with TIMING_CORNER, LIBERTY, NETLIST, SPEF,
+# SDC and FIGURES (the corner's analog figures) in the environment; the report goes to standard output
 set timing_corner $::env(TIMING_CORNER)
+source $::env(FIGURES)
 read_liberty $::env(LIBERTY)
 read_verilog $::env(NETLIST)
 link_design rutherm_ctrl
@@ -9,6 +10,7 @@ read_sdc $::env(SDC)
 set_propagated_clock [all_clocks]
 
 puts "corner $timing_corner"
+puts "analog figures $analog_corner"
 puts "setup checks"
 check_setup -verbose
 puts "end of setup checks"

@@ -74,11 +74,13 @@ def analyse(data, vdd):
     clock_edges = crossings(t[window], data["clk"][window], half, "rise").size
     toggle = data["ready_toggle"][window]
     ready_edges = crossings(t[window], toggle, 0.5, "rise").size + crossings(t[window], toggle, 0.5, "fall").size
-    logic_part = logic.energy_nj(data, vdd, windows, (code1, code2, round(2 * difference)))
+    logic_parts = logic.replay_energy(data, vdd, windows, (code1, code2, round(2 * difference)))
+    logic_part = logic_parts["total"] * 1e-3
     figures["energy_transistor_nj"] = transistor
     figures["energy_bridge_nj"] = bridge
     figures["energy_core_nj"] = core
     figures["energy_logic_nj"] = logic_part
+    figures["energy_logic_clock_nj"] = logic_parts["clock"] * 1e-3
     figures["energy_nj"] = transistor + logic_part
     figures["clock_edges"] = clock_edges
     figures["ready_edges"] = ready_edges

@@ -1,4 +1,7 @@
-"""The logic bench and the reset bench of benches/logic/ in Icarus, with their counts summed over both."""
+"""The logic bench and the reset bench of benches/logic/ in Icarus, with their counts summed over every run.
+
+The reset bench runs twice: on the RTL, and on the routed netlist of the flow build with the kit's cell models.
+"""
 import os
 import re
 import shutil
@@ -7,10 +10,15 @@ import sys
 import tempfile
 from pathlib import Path
 
+from measure import flow
+
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "benches" / "logic"
 SOURCES = (ROOT / "rtl" / "rutherm_ctrl.sv", ROOT / "model" / "rutherm.sv")
-BENCHES = ("logic_bench", "reset_bench")
+CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+# run name, top module, and whether it runs on the routed netlist
+RUNS = (("logic_bench", "logic_bench", False), ("reset_bench", "reset_bench", False),
+        ("reset_bench_routed", "reset_bench", True))
 COUNTS = ("failures", "unknown_outputs")
 # lines of the simulator itself that mean the run cannot be trusted
 TROUBLE = re.compile(r"^(ERROR|WARNING|FATAL|VVP ERROR|internal error)", re.IGNORECASE | re.MULTILINE)
@@ -27,12 +35,25 @@ def tool(name):
     return path
 
 
-def build(top, work):
-    image = Path(work) / f"{top}.vvp"
-    run = subprocess.run([tool("iverilog"), "-g2012", "-s", top, "-I", str(FOLDER), "-o", str(image),
-                          *map(str, SOURCES), str(FOLDER / f"{top}.sv")], capture_output=True, text=True)
+def routed_sources():
+    """The routed netlist with the kit's functional cell models (no delay) in place of the RTL, and the model."""
+    try:
+        netlist = flow.built() / "6_final.v"
+    except flow.ReportError as error:
+        raise BenchError(str(error)) from error
+    return (netlist, CELL_MODELS / "primitives.v", CELL_MODELS / "sky130_fd_sc_hd.v", ROOT / "model" / "rutherm.sv")
+
+
+def build(top, work, sources=None, name=None):
+    sources = SOURCES if sources is None else sources
+    image = Path(work).resolve() / f"{name or top}.vvp"
+    for source in sources:
+        if not Path(source).is_file():
+            raise BenchError(f"no source {source}")
+    run = subprocess.run([tool("iverilog"), "-g2012", "-DFUNCTIONAL", "-s", top, "-I", str(FOLDER), "-o",
+                          str(image), *map(str, sources), str(FOLDER / f"{top}.sv")], capture_output=True, text=True)
     if run.returncode != 0 or not image.exists():
-        raise BenchError(f"{top} does not compile:\n{run.stdout}{run.stderr}")
+        raise BenchError(f"{name or top} does not compile:\n{run.stdout}{run.stderr}")
     return image
 
 
@@ -64,10 +85,11 @@ def summary(log):
     return counts
 
 
-def run_bench(top, work, plusargs=()):
-    """Counts of one bench, with its log written to work/top.log."""
-    log = simulate(build(top, work), work, plusargs)
-    (Path(work) / f"{top}.log").write_text(log)
+def run_bench(name, top, routed, work, plusargs=()):
+    """Counts of one run, with its log written to work/name.log."""
+    sources = routed_sources() if routed else SOURCES
+    log = simulate(build(top, work, sources, name), work, plusargs)
+    (Path(work) / f"{name}.log").write_text(log)
     return summary(log)
 
 
@@ -79,11 +101,11 @@ def main():
         work = scratch.name
     totals = dict.fromkeys(COUNTS, 0)
     try:
-        for top in BENCHES:
-            counts = run_bench(top, work)
-            for line in (Path(work) / f"{top}.log").read_text().splitlines():
+        for name, top, routed in RUNS:
+            counts = run_bench(name, top, routed, work)
+            for line in (Path(work) / f"{name}.log").read_text().splitlines():
                 if line.startswith("FAIL "):
-                    print(f"{top}: {line}", file=sys.stderr)
+                    print(f"{name}: {line}", file=sys.stderr)
             for name in COUNTS:
                 totals[name] += counts[name]
     except (BenchError, subprocess.TimeoutExpired, OSError) as error:

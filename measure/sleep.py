@@ -1,4 +1,4 @@
-"""Sleep power: mean supply current of the idle circuit after it has settled, plus the logic's leakage."""
+"""Sleep power: mean supply current of the idle circuit after it has settled, plus the routed logic's leakage."""
 import numpy as np
 
 from measure import bench, logic

@@ -8,7 +8,7 @@ from tests import synthetic
 def figures(tmp_path, monkeypatch, **record):
     path = tmp_path / "conversion.dat"
     synthetic.write_wrdata(path, synthetic.conversion_record(**record))
-    monkeypatch.setattr(conversion.logic, "energy_nj", lambda *arguments: 0.25)
+    monkeypatch.setattr(conversion.logic, "replay_energy", lambda *arguments: {"total": 250.0, "clock": 100.0})
     data = read_wrdata(path, ("time",) + conversion.COLUMNS)
     return conversion.analyse(data, synthetic.VDD)
 
@@ -42,6 +42,22 @@ def test_transistor_energy_counts_both_supplies(tmp_path, monkeypatch):
     assert loud["energy_core_nj"] == pytest.approx(200e-6 * 3.3e-6 * 1e9, rel=0.01)
 
 
+def test_logic_energy_is_added_in_nanojoules(tmp_path, monkeypatch):
+    result = figures(tmp_path, monkeypatch)
+    assert result["energy_logic_nj"] == pytest.approx(0.25)
+    assert result["energy_logic_clock_nj"] == pytest.approx(0.1)
+    assert result["energy_nj"] == pytest.approx(result["energy_transistor_nj"] + 0.25)
+
+
+def test_missing_routed_netlist_fails_the_energy(tmp_path, monkeypatch):
+    path = tmp_path / "conversion.dat"
+    synthetic.write_wrdata(path, synthetic.conversion_record())
+    monkeypatch.setattr(conversion.logic.flow, "WORK", tmp_path / "absent")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    with pytest.raises(MeasureError, match="make flow"):
+        conversion.analyse(read_wrdata(path, ("time",) + conversion.COLUMNS), synthetic.VDD)
+
+
 def test_slow_settling_is_seen_on_either_node(tmp_path, monkeypatch):
     slow_p = figures(tmp_path, monkeypatch, tau_p=150e-9, tau_n=100e-9)["settle_tau"]
     slow_n = figures(tmp_path, monkeypatch, tau_p=100e-9, tau_n=150e-9)["settle_tau"]
@@ -60,7 +76,7 @@ def test_inconsistent_difference_fails(tmp_path, monkeypatch):
     record["diff_code"] = record["diff_code"] + 2
     path = tmp_path / "conversion.dat"
     synthetic.write_wrdata(path, record)
-    monkeypatch.setattr(conversion.logic, "energy_nj", lambda *arguments: 0.25)
+    monkeypatch.setattr(conversion.logic, "replay_energy", lambda *arguments: {"total": 250.0, "clock": 100.0})
     with pytest.raises(MeasureError, match="DIFF"):
         conversion.analyse(read_wrdata(path, ("time",) + conversion.COLUMNS), synthetic.VDD)
 

@@ -68,8 +68,36 @@ def test_bench_prints_both_counts(tmp_path, monkeypatch, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines] == ["failures", "unknown_outputs"]
     assert all(line.split(" = ")[1].isdigit() for line in lines)
-    for top in logic_bench.BENCHES:
-        assert "checks = " in (tmp_path / f"{top}.log").read_text()
+    for name, _, _ in logic_bench.RUNS:
+        assert "checks = " in (tmp_path / f"{name}.log").read_text()
+    assert "6_final.v" not in (tmp_path / "reset_bench.log").read_text()
+
+
+@pytest.fixture(scope="module")
+def routed_reset_image(tmp_path_factory):
+    work = tmp_path_factory.mktemp("routed")
+    return logic_bench.build("reset_bench", work, logic_bench.routed_sources(), "reset_bench_routed"), work
+
+
+def test_routed_reset_bench_passes(routed_reset_image):
+    image, work = routed_reset_image
+    assert summary(logic_bench.simulate(image, work)) == {"failures": 0, "unknown_outputs": 0}
+
+
+@pytest.mark.parametrize("output", ["samp", "dac_b", "diff", "err"])
+def test_an_output_of_the_routed_netlist_forced_unknown_is_counted(routed_reset_image, output):
+    image, work = routed_reset_image
+    log = logic_bench.simulate(image, work, [f"+force_unknown={output}"])
+    assert summary(log)["unknown_outputs"] >= 1
+    assert f"FAIL unknown output {output} " in log
+
+
+def test_a_missing_routed_netlist_fails_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_bench.flow, "WORK", tmp_path / "absent")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stopped:
+        logic_bench.main()
+    assert "make flow" in str(stopped.value.code)
 
 
 BROKEN = {

@@ -11,13 +11,17 @@
   wire  [6:0]  dac_u;
   wire  [5:0]  dac_b;
   wire         dac_lsb, dac_half;
-  wire         rdy, dec;
+  wire         rdy_comparator, rdy, dec;
   wire  [9:0]  d1, d2;
   wire  [11:0] diff;
   wire         done, err;
 
   rutherm_ctrl dut (.*);
-  rutherm_analog analog (.*);
+  rutherm_analog analog (.rdy(rdy_comparator), .*);
+
+  // RDY reaches the logic 0.3 ns after DEC, through the ready buffer. The kit's cell models have no delay, so
+  // without it DEC and RDY would race through the routed netlist's input buffers and clock tree
+  assign #0.3 rdy = rdy_comparator;
 
   int checks = 0;
   int failures = 0;
@@ -148,8 +152,8 @@
   int      conversions = 0;
   real     sampled[2];
   logic    sampled_end_a[2], sampled_end_b[2], sampled_test[2], sampled_swap[2];
-  real     track_clk[2], on_clk[2];
-  realtime bridge_rose[2];
+  real     track_clk[2], on_clk[2], swap_clk;
+  realtime bridge_rose[2], track_began[2], swap_rose;
   realtime start_time = 0.0, done_time = 0.0;
   bit      activity = 1'b0;
 
@@ -165,6 +169,7 @@
     conversions = 0;
     track_clk = '{-1.0, -1.0};
     on_clk = '{-1.0, -1.0};
+    swap_clk = -1.0;
     sampled = '{0.0, 0.0};
   endtask
 
@@ -185,9 +190,19 @@
   always @(negedge enda_hi) on_clk[0] = ($realtime - bridge_rose[0]) / PERIOD;
   always @(negedge endb_hi) on_clk[1] = ($realtime - bridge_rose[1]) / PERIOD;
 
-  always @(posedge mux_test)
+  always @(posedge mux_test) begin
     if (track_edge < 0)
       track_edge = edges;
+    if (samples == 0)
+      track_began[0] = $realtime;
+  end
+
+  // in test mode the second track begins as the top plates close again, a CLK after the legs are crossed
+  always @(posedge samp_top)
+    if (rst_n === 1'b1 && samples == 1)
+      track_began[1] = $realtime;
+
+  always @(posedge mux_swap) swap_rose = $realtime;
 
   always @(posedge conv) begin
     if (conversions < 2) begin
@@ -212,6 +227,10 @@
           track_clk[samples] = (fell - bridge_rose[0]) / PERIOD;
         else if (endb_hi === 1'b1)
           track_clk[samples] = (fell - bridge_rose[1]) / PERIOD;
+        else if (mux_test === 1'b1)
+          track_clk[samples] = (fell - track_began[samples]) / PERIOD;
+        if (samples == 1 && mux_swap === 1'b1)
+          swap_clk = (fell - swap_rose) / PERIOD;
       end
       samples++;
     end
@@ -360,6 +379,13 @@
       check($abs(sampled[0] - analog.vdiff) < SAME_LEVEL && $abs(sampled[1] + analog.vdiff) < SAME_LEVEL,
             $sformatf("%s: sampled %0.6f and %0.6f V for a test input of %0.6f V", name, sampled[0], sampled[1],
                       analog.vdiff));
+      for (int side = 0; side < 2; side++)
+        check($abs(track_clk[side] - (21 + expect_trim)) < 0.01,
+              $sformatf("%s: test-mode track of %0.2f CLK in conversion %0d, expected %0d", name, track_clk[side],
+                        side + 1, 21 + expect_trim));
+      check($abs(swap_clk - (22 + expect_trim)) < 0.01,
+            $sformatf("%s: test legs crossed %0.2f CLK before the second sample, expected %0d", name, swap_clk,
+                      22 + expect_trim));
     end else begin
       check(bridge_pulses == 2, $sformatf("%s: bridge powered %0d times, expected 2", name, bridge_pulses));
       check(sampled_test[0] === 1'b0 && sampled_end_a[0] === 1'b1 && sampled_end_b[0] === 1'b0,

@@ -140,10 +140,14 @@ module logic_bench;
     end
     analog.vdiff = 0.0;
 
-    // on-time
+    // on-time, and the track in test mode
     analog.temp = 75.0;
     foreach (trims[i])
       measure(1'b0, trims[i], $sformatf("TON of %0d", trims[i]));
+    analog.vdiff = 0.0333;
+    foreach (trims[i])
+      measure(1'b1, trims[i], $sformatf("test mode, TON of %0d", trims[i]));
+    analog.vdiff = 0.0;
 
     // TEST and TON changed during a measurement
     begin_measurement(1'b0, 0, "TEST raised during the track");
