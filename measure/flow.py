@@ -181,8 +181,11 @@ def run_deck(folder, deck):
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                 env={**os.environ, "OMP_NUM_THREADS": "1"}).returncode
     text = read(folder / "run.log")
-    if status != 0 or re.search(r"^Error", text, re.MULTILINE | re.IGNORECASE):
-        raise ReportError(f"ngspice failed in {folder} (exit {status})")
+    # a measure that misses its edge is guarded in the deck and gives a failing figure, which is judged later
+    errors = [line for line in re.findall(r"^Error.*$", text, re.MULTILINE | re.IGNORECASE)
+              if not re.match(r"^Error: measure\s", line)]
+    if status != 0 or errors:
+        raise ReportError(f"ngspice failed in {folder} (exit {status}){': ' + errors[0] if errors else ''}")
     return text
 
 
@@ -197,10 +200,11 @@ def decision_figures(text):
     """RDY pulse and edge, DEC's edge and lead over RDY at the logic, in ns, the tighter of the two decisions."""
     figures = {"pulse": min(printed(text, "rdy_width_ns")), "edge": max(printed(text, "rdy_rise_ns")),
                "dec_edge": max(printed(text, "dec_edge_ns")), "decision_lead": min(printed(text, "dec_margin_ns"))}
-    if not 0 < figures["pulse"] < 50 or not 0 < figures["edge"] < 50 or not 0 < figures["dec_edge"] < 50:
-        raise ReportError(f"the decision deck missed an edge: {figures}")
+    missed = [name for name in ("pulse", "edge", "dec_edge") if not 0 < figures[name] < 50]
     if not -50 < figures["decision_lead"] < 50:
-        raise ReportError(f"the decision deck missed DEC or RDY: lead {figures['decision_lead']} ns")
+        missed.append("decision_lead")
+    if missed:
+        raise ReportError(f"the decision deck gave no {', '.join(missed)} (RDY or DEC missed an edge at the logic)")
     return figures
 
 
@@ -231,7 +235,11 @@ def analog_figures(folder, header, netlist, corner):
     for passives in settings["passives"]:
         moved = corner_header(header, settings["process"], passives, settings["vdd"], settings["temp"])
         where = Path(folder) / f"{corner}_{passives}"
-        figures = decision_figures(run_deck(where / "decision", compose_deck(moved, netlist, decision_body, edges)))
+        try:
+            figures = decision_figures(run_deck(where / "decision",
+                                                compose_deck(moved, netlist, decision_body, edges)))
+        except ReportError as error:
+            raise ReportError(f"decision deck at {corner}, passives {passives}: {error}") from error
         run_deck(where / "loop", compose_deck(moved, netlist, loop_body))
         try:
             values = bench.figures(where / "loop" / "loop.dat", loop.COLUMNS, loop.analyse)
@@ -274,9 +282,13 @@ def figures(folder, header, netlist, work=None):
 
     liberty = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
     result = {"violations": drc_count + unrouted, "drc_violations": drc_count, "unrouted_nets": unrouted}
-    slacks = {}
+    slacks, failures = {}, []
     for corner in CORNERS:
-        analog = analog_figures(folder, header, netlist, corner)
+        try:
+            analog = analog_figures(folder, header, netlist, corner)
+        except ReportError as error:
+            failures.append(str(error))
+            continue
         (folder / f"analog_{corner}.tcl").write_text(figures_tcl(corner, analog))
         text = run(["sta", "-no_splash", "-exit", str(ROOT / "flow" / "timing.tcl")], folder / f"timing_{corner}.rpt",
                    {"TIMING_CORNER": corner, "LIBERTY": str(liberty / f"sky130_fd_sc_hd__{corner}.lib"),
@@ -286,13 +298,15 @@ def figures(folder, header, netlist, work=None):
         for name, value in analog.items():
             result[f"{name}_{corner.lower()}_ns"] = value
 
-    overall = worst(slacks)
-    result.update(setup_slack_ns=overall["setup"], hold_slack_ns=overall["hold"],
-                  pulse_width_slack_ns=overall["pulse_width"])
     for corner, values in slacks.items():
         for kind, value in values.items():
             result[f"{kind}_slack_{corner.lower()}_ns"] = value
-    return result
+    if failures:
+        return result, failures
+    overall = worst(slacks)
+    result.update(setup_slack_ns=overall["setup"], hold_slack_ns=overall["hold"],
+                  pulse_width_slack_ns=overall["pulse_width"])
+    return result, failures
 
 
 def main():
@@ -302,8 +316,12 @@ def main():
             raise ReportError("the bench derives its corners from the typical sign-off header, and got another")
         header = read(os.environ["SIGNOFF_HEADER"])
         netlist = read(os.environ["SIGNOFF_NETLIST"])
-        for name, value in figures(folder, header, netlist).items():
+        result, failures = figures(folder, header, netlist)
+        for name, value in result.items():
             print(f"{name} = {value:.6g}")
+        # a corner that cannot be timed fails the bench, after the others have been printed
+        if failures:
+            raise ReportError("; ".join(failures))
     except (ReportError, KeyError) as error:
         sys.exit(f"flow: {error}")
 

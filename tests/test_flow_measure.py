@@ -213,3 +213,15 @@ def test_figures_reach_the_constraints_by_corner():
     text = flow.figures_tcl("ss_100C_1v60", {"pulse": 2.09, "cycle": 5.94})
     assert "set analog_corner ss_100C_1v60" in text
     assert "dict create pulse 2.0900 cycle 5.9400" in text
+
+
+def test_a_guarded_measure_that_misses_is_left_to_the_figures(tmp_path):
+    deck = "missed edge\nv1 a 0 0\nr1 a 0 1k\n.tran 1n 10n\n.control\nrun\nlet late = -1\n" \
+           "meas tran late when v(a)=0.5 rise=1\necho late_ns = 999\n.endc\n.end\n"
+    assert "late_ns = 999" in flow.run_deck(tmp_path / "missed", deck)
+
+
+def test_an_ngspice_error_fails(tmp_path):
+    deck = "unknown cell\nx1 a 0 nosuchcell\nv1 a 0 1\n.tran 1n 10n\n.end\n"
+    with pytest.raises(flow.ReportError, match="ngspice failed"):
+        flow.run_deck(tmp_path / "broken", deck)
