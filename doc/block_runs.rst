@@ -137,6 +137,72 @@ few nanoseconds the drivers reach AP and AN: the supply current peaks at 15 mA a
 then decay with the bridge off. The next measurement read D1 = 479, D2 = 541 and DIFF = -124 half codes, with ERR
 low, exactly the codes of a measurement without the reset, so the reset is not reordered.
 
+Flow slack against the RDY pulse
+--------------------------------
+
+The flow bench takes its analog figures from the decision and loop decks, so its slack follows the RDY pulse. It
+was run with signoff sim (signoff/rutherm.toml, bench flow) on the flow build of commit 8702aed, and again in
+copies of the project whose loop delay has shorter ready-hold inverters: 0.8 um, 0.5 um, and 0.15 um, which is
+the planted fault short_ready_hold. The routed netlist is the same in every run. The constants that the
+constraints held before gave +0.89 ns of pulse-width slack with the fault applied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ready-hold inverters
+     - RDY pulse at the logic, ss_100C_1v60 / ss_n40C_1v60 / ff_n40C_1v95 (ns)
+     - Setup slack (ns)
+     - Pulse-width slack (ns)
+   * - 1.2 um, as built
+     - 2.04 / 1.89 / 0.95
+     - +0.128 / +0.486 / +0.376
+     - +1.66 / +1.62 / +0.91
+   * - 0.8 um
+     - 1.19 / 1.12 / 0.58
+     - -0.588 / +0.355 / +0.040
+     - +0.81 / +0.85 / +0.54
+   * - 0.5 um
+     - 0.61 / 0.61 / 0.31, never reaching 80 % of the supply
+     - none, the bench fails
+     - none
+   * - 0.15 um (short_ready_hold)
+     - never reaching half the supply
+     - none, the bench fails
+     - none
+
+With 0.8 um the DAC path misses setup at ss_100C_1v60, because the shorter hold also shortens the loop and the
+loop deck leaves 0.56 ns of margin instead of 1.28 ns. With 0.5 um and with the fault the deck gives no RDY edge
+to time, so the bench reports every corner as failed and exits with an error.
+
+Unknown TEST or TON at START
+----------------------------
+
+A testbench built on the logic bench's harness (not kept) started four measurements with one input unknown at the
+START edge and driven low eight CLK later, each followed by a normal measurement, then pulsed RST_N and measured
+once more. It was run in Icarus on the RTL and on the routed netlist of the flow build with the kit's functional
+cell models, at commit 8702aed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input at START
+     - RTL
+     - Routed netlist
+   * - TEST unknown (x or z)
+     - ENDA_HI, ENDB_HI, MUX_TEST and MUX_SWAP unknown, bridge and test inputs both counted as selected, D1 and
+       D2 up to one code off, DONE set; the next measurement is correct
+     - as the RTL
+   * - TON unknown (all bits x, or one bit z)
+     - the track counter holds an unknown count, the sequence stays in its track with no sample and no DONE,
+       and every later START is lost
+     - every output unknown from the first conversion on, and every later START is lost
+   * - RST_N after the above
+     - every output known, and the next measurement correct
+     - as the RTL
+
+A silicon input is never unknown, so these runs say only that simulation of a system must drive TEST and TON to
+known levels from START to DONE, as the port table requires.
+
 Comparator offset
 -----------------
 

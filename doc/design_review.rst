@@ -244,3 +244,68 @@ Review of the first whole circuit
      - Comments rewritten as labels with notes only on unusual sizes (the comparator, the DAC and the loop delay
        first), whole-word result names (d1, d2, diff), and units with minimum or maximum in the README.
      - Reading the files.
+
+Review of the specification as built
+------------------------------------
+
+Findings S1 to S13 come from a review of the landed design against held-out checks. Figures of these rows are
+from single runs of the sign-off benches with signoff sim on commit 8702aed and its flow build, comparator and
+sampler extracted, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The energy row added the logic's energy from the mapped netlist (0.275 nJ at typical), which has no clock
+       tree. Replayed on the routed netlist, the same activity takes about 0.44 nJ, much of it in the clkbuf_16
+       cells of the clock tree and in the clock nets.
+     - Serious
+     - The logic's energy is OpenSTA's report_power on the routed netlist with its SPEF, over the activity of a
+       replay of the run on that netlist in Icarus with the kit's cell models (read_vcd on every cell pin), times
+       the replay's length, with the clocks defined at the replay's mean periods. Sleep takes the routed
+       netlist's leakage from report_power. The project's own Liberty arithmetic is gone. The flow is a build
+       step of make test and make measure, and a missing or stale routed netlist fails both figures.
+     - energy at typical: 1.474 nJ (1.015 transistors, 0.459 logic, of which 0.206 clock network), against
+       1.5; sleep_leakage at typical: 13.03 nW (3.14 nW logic); tests/test_logic_energy.py (10 fF switched
+       100 times gives 1.62 pJ through OpenSTA, and the same over a record twice as long; the replay toggles
+       every flip-flop that toggles in the RTL run, the state machine by its values; a missing routed netlist
+       fails).
+   * - S2
+     - flow/constraint.sdc held the RDY pulse, its edge, the DEC lead, the DAC path, the loop margin and the
+       cycle as typed numbers, so with the short_ready_hold fault the flow still reported +0.89 ns of pulse
+       slack.
+     - Serious
+     - The flow bench runs the decision and loop decks itself at the analog condition of each Liberty corner,
+       passives high and low, from the typical sign-off header and the sign-off cells of its no_corners command,
+       and times each corner against the tighter figures. DEC's edge is measured too. The routing build, which
+       runs no deck, repairs against the rows' limits (0.7 ns pulse, 0 ns DEC lead, 0.5 ns loop margin) and
+       against targets for the edges, the DAC path and the cycle.
+     - flow_setup_slack and flow_hold_slack (flow bench); the short_ready_hold patch on a copy, which leaves no
+       RDY pulse at the logic at any corner, so the bench fails every corner, and a copy with 0.8 um hold
+       inverters, whose pulse-width slack falls from +1.66 to +0.81 ns and setup slack from +0.13 to -0.59 ns at
+       ss_100C_1v60 (doc/block_runs.rst); tests/test_flow_measure.py.
+   * - S5
+     - The flow timed slow at ss_100C_1v60 alone, although the kit also has ss_n40C_1v60.
+     - Minor
+     - The flow bench times ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95, each with a 5 % derate, prints
+       every corner's figures and judges the rows on the worst.
+     - flow bench: setup +0.128, +0.486 and +0.376 ns, hold +0.686, +0.564 and +0.204 ns, pulse width +1.66,
+       +1.62 and +0.91 ns at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95.
+   * - S6
+     - The logic bench did not check the track length in test mode, the reset test ran on the RTL only, and an
+       unknown TEST or TON at START was not recorded.
+     - Minor
+     - The logic bench checks the test-mode track (21 + TON CLK in each conversion) and the crossing of the legs
+       (22 + TON CLK before the second sample), at TON = -8, 0 and +7. The reset bench also runs on the routed
+       netlist with the kit's cell models (bench logic_routed, with rows of its own, so that a fault planted in
+       the RTL needs no new route). The port table states that TEST and TON are driven and static, and the
+       unknown case is recorded.
+     - logic_bench and logic_reset (0 and 0); logic_reset_routed and logic_routed_checks (0 and 0);
+       tests/test_logic_bench.py (an output of the routed netlist forced unknown is counted); the runs with TEST
+       or TON unknown at START (doc/block_runs.rst).

@@ -185,6 +185,22 @@ Charge-injection step lost in rounding
    difference as a vector before measuring it, and measures across the capacitor (top minus bottom), which leaves
    out the recovery bump on the bridge node.
 
+DEC and RDY raced on the routed netlist
+   The reset bench run on the routed netlist read D1 = 511 where 528 was expected, in every measurement (18
+   failures). The kit's functional cell models have no delay and the behavioural comparator sets DEC and RDY in
+   the same instant, so RDY reached the SAR flip-flops through the clock tree before DEC had passed its input
+   buffers. The logic testbenches now delay RDY to the logic by 0.3 ns, as the ready buffer does.
+
+Replay annotated at its ports only
+   OpenSTA's read_vcd matched 67 variables of the first replay on the routed netlist, the ports, because it
+   annotates pins and the netlist's inner nets are not pins. The rest of the activity was propagated, and the
+   logic took 0.41 nJ instead of 0.48 nJ. The replay now records every cell's pins, and 1911 are annotated.
+
+Loop deck too short at -40 C
+   Run at ss, 1.60 V and -40 C, the conditions of the kit's ss_n40C_1v60 Liberty, the loop deck found no decision
+   after RDY within its 20 ns enable window. The flow's decks run at the specification's extremes instead (1.62 V
+   at 0 and 100 C, 1.98 V at 0 C), each timed with the kit's nearest Liberty.
+
 Model and noise
 ---------------
 

@@ -1,6 +1,7 @@
-"""The logic bench and the reset bench of benches/logic/ in Icarus, with their counts summed over every run.
+"""The logic bench and the reset bench of benches/logic/ in Icarus, with their counts summed over the runs.
 
-The reset bench runs twice: on the RTL, and on the routed netlist of the flow build with the kit's cell models.
+python3 -m measure.logic_bench runs both benches on the RTL; with the argument routed, it runs the reset bench on
+the routed netlist of the flow build with the kit's cell models.
 """
 import os
 import re
@@ -17,8 +18,8 @@ FOLDER = ROOT / "benches" / "logic"
 SOURCES = (ROOT / "rtl" / "rutherm_ctrl.sv", ROOT / "model" / "rutherm.sv")
 CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 # run name, top module, and whether it runs on the routed netlist
-RUNS = (("logic_bench", "logic_bench", False), ("reset_bench", "reset_bench", False),
-        ("reset_bench_routed", "reset_bench", True))
+RUNS = (("logic_bench", "logic_bench", False), ("reset_bench", "reset_bench", False))
+ROUTED_RUNS = (("reset_bench_routed", "reset_bench", True),)
 COUNTS = ("failures", "unknown_outputs")
 # lines of the simulator itself that mean the run cannot be trusted
 TROUBLE = re.compile(r"^(ERROR|WARNING|FATAL|VVP ERROR|internal error)", re.IGNORECASE | re.MULTILINE)
@@ -93,7 +94,11 @@ def run_bench(name, top, routed, work, plusargs=()):
     return summary(log)
 
 
-def main():
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments not in ([], ["routed"]):
+        sys.exit(f"logic bench: unknown arguments {arguments}")
+    runs = ROUTED_RUNS if arguments else RUNS
     work = os.environ.get("SIGNOFF_DIR")
     scratch = None
     if not work:
@@ -101,7 +106,7 @@ def main():
         work = scratch.name
     totals = dict.fromkeys(COUNTS, 0)
     try:
-        for name, top, routed in RUNS:
+        for name, top, routed in runs:
             counts = run_bench(name, top, routed, work)
             for line in (Path(work) / f"{name}.log").read_text().splitlines():
                 if line.startswith("FAIL "):

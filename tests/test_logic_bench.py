@@ -62,15 +62,23 @@ def test_forcing_an_output_that_does_not_exist_fails(reset_image):
         logic_bench.simulate(image, work, ["+force_unknown=dac_x"])
 
 
-def test_bench_prints_both_counts(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("arguments, runs", [([], logic_bench.RUNS), (["routed"], logic_bench.ROUTED_RUNS)])
+def test_bench_prints_both_counts(tmp_path, monkeypatch, capsys, arguments, runs):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    logic_bench.main()
+    logic_bench.main(arguments)
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines] == ["failures", "unknown_outputs"]
     assert all(line.split(" = ")[1].isdigit() for line in lines)
-    for name, _, _ in logic_bench.RUNS:
+    for name, _, _ in runs:
         assert "checks = " in (tmp_path / f"{name}.log").read_text()
-    assert "6_final.v" not in (tmp_path / "reset_bench.log").read_text()
+    assert len(list(tmp_path.glob("*.log"))) == len(runs)
+
+
+def test_unknown_arguments_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stopped:
+        logic_bench.main(["gates"])
+    assert "unknown arguments" in str(stopped.value.code)
 
 
 @pytest.fixture(scope="module")
@@ -96,7 +104,7 @@ def test_a_missing_routed_netlist_fails_the_bench(tmp_path, monkeypatch):
     monkeypatch.setattr(logic_bench.flow, "WORK", tmp_path / "absent")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as stopped:
-        logic_bench.main()
+        logic_bench.main(["routed"])
     assert "make flow" in str(stopped.value.code)
 
 
@@ -118,5 +126,5 @@ def test_a_broken_bench_ends_with_an_error(tmp_path, monkeypatch, case):
     monkeypatch.setattr(logic_bench, "SOURCES", ())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as stopped:
-        logic_bench.main()
+        logic_bench.main([])
     assert stopped.value.code not in (0, None)
