@@ -9,7 +9,7 @@ export SYNTH_HDL_FRONTEND = slang
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
-# both corners repaired, with the kit's Liberty
+# the routing repairs at these two corners of the kit's Liberty, and the flow bench times ss_n40C_1v60 as well
 liberty_dir = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(liberty_dir)/sky130_fd_sc_hd__ss_100C_1v60.lib

@@ -1,15 +1,16 @@
 # analog figures, in ns: RDY's high pulse and 20 to 80 % edge, DEC's edge, DEC settled before RDY rises (both at
-# the logic's pins), RDY to a DAC control through the mapped path of the loop bench, the loop margin that this path
+# the logic's pins), RDY to a DAC control through the mapped path of the loop deck, the loop margin that this path
 # left, and the decision cycle from RDY to the next GO
-# The timing check (measure.flow) sets analog_figures for its corner from the decision and loop decks, run at that
-# Liberty corner's own process, supply and temperature with the passives high and low, taking the tighter figure
-# of each. The routing build runs no deck, so it repairs against the limits of the rows that bound a figure
-# (rdy_width, decision_before_ready, loop_margin) and against targets for the rest
+# the timing check (measure.flow) sets analog_figures for the Liberty corner that it times, from the decision and
+# loop decks run at the analog condition of that corner with the passives high and low. The routing build runs no
+# deck, so it repairs against the limits of the rows that bound a figure (rdy_width, decision_before_ready,
+# loop_margin), and for the rest against edges slower and a cycle and DAC budget shorter than the decks give at
+# the corners where each binds (any corner for the edges and the cycle, the slow ones for the DAC budget)
 set loop_margin_min 0.5
 if {[info exists ::analog_figures]} {
   set figures $::analog_figures
 } else {
-  set figures [dict create pulse 0.7 edge 0.85 dec_edge 0.3 decision_lead 0 logic 2.6 \
+  set figures [dict create pulse 0.7 edge 0.85 dec_edge 0.3 decision_lead 0 logic 2.4 \
     loop_margin $loop_margin_min cycle 3.0]
 }
 set dac_budget [expr {[dict get $figures logic] + [dict get $figures loop_margin] - $loop_margin_min}]

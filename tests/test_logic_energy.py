@@ -330,3 +330,10 @@ def test_replay_toggles_every_flip_flop_that_toggles_in_the_rtl(record, routed_n
                                         (routed_toggles, routed_first))
     assert "state" in recoded
     assert not missed, f"flip-flops that toggle in the RTL run but not in the replay: {missed}"
+
+
+def test_leakage_of_the_routed_netlist(routed_netlist):
+    typical = logic.leakage_nw("tt", folder=routed_netlist.parent)
+    hot = logic.leakage_nw("ss", folder=routed_netlist.parent)
+    assert 1 < typical < 20
+    assert hot > 100 * typical
