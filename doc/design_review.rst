@@ -249,7 +249,7 @@ Review of the specification as built
 ------------------------------------
 
 Findings S1 to S13 come from a review of the landed design against held-out checks. Figures of these rows are
-from single runs of the sign-off benches with signoff sim on commit 8702aed and its flow build, comparator and
+from single runs of the sign-off benches with signoff sim on commit 0fecd7f and its flow build, comparator and
 sampler extracted, unless a row says otherwise.
 
 .. list-table::
@@ -271,8 +271,8 @@ sampler extracted, unless a row says otherwise.
        the replay's length, with the clocks defined at the replay's mean periods. Sleep takes the routed
        netlist's leakage from report_power. The project's own Liberty arithmetic is gone. The flow is a build
        step of make test and make measure, and a missing or stale routed netlist fails both figures.
-     - energy at typical: 1.474 nJ (1.015 transistors, 0.459 logic, of which 0.206 clock network), against
-       1.5; sleep_leakage at typical: 13.03 nW (3.14 nW logic); tests/test_logic_energy.py (10 fF switched
+     - energy at typical: 1.484 nJ (1.015 transistors, 0.469 logic, of which 0.214 clock network), against
+       1.5; sleep_leakage at typical: 13.06 nW (3.17 nW logic); tests/test_logic_energy.py (10 fF switched
        100 times gives 1.62 pJ through OpenSTA, and the same over a record twice as long; the replay toggles
        every flip-flop that toggles in the RTL run, the state machine by its values; a missing routed netlist
        fails).
@@ -289,14 +289,14 @@ sampler extracted, unless a row says otherwise.
      - flow_setup_slack and flow_hold_slack (flow bench); the short_ready_hold patch on a copy, which leaves no
        RDY pulse at the logic at any corner, so the bench fails every corner, and a copy with 0.8 um hold
        inverters, whose pulse-width slack falls from +1.66 to +0.81 ns and setup slack from +0.13 to -0.59 ns at
-       ss_100C_1v60 (doc/block_runs.rst); tests/test_flow_measure.py.
+       ss_100C_1v60 (doc/block_runs.rst, on the flow build of commit 8702aed); tests/test_flow_measure.py.
    * - S5
      - The flow timed slow at ss_100C_1v60 alone, although the kit also has ss_n40C_1v60.
      - Minor
      - The flow bench times ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95, each with a 5 % derate, prints
        every corner's figures and judges the rows on the worst.
-     - flow bench: setup +0.128, +0.486 and +0.376 ns, hold +0.686, +0.564 and +0.204 ns, pulse width +1.66,
-       +1.62 and +0.91 ns at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95.
+     - flow bench: setup +0.195, +0.490 and +0.388 ns, hold +0.684, +0.587 and +0.211 ns, pulse width +1.67,
+       +1.64 and +0.91 ns at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95.
    * - S6
      - The logic bench did not check the track length in test mode, the reset test ran on the RTL only, and an
        unknown TEST or TON at START was not recorded.
