@@ -382,8 +382,7 @@ def report_power(liberty_path, netlist, spef, work, periods=None, vcd=None, scop
 def vcd_energy(liberty_path, netlist, spef, vcd, work, clocks=CLOCKS, scope="replay/dut"):
     """Energy in pJ of each report_power group over a VCD of the netlist, at the Liberty's own supply."""
     toggles, _, span = vcd_toggles(Path(vcd).read_text())
-    periods = clock_periods_ns({name.split("/")[-1]: times for name, times in toggles.items() if "/" not in name},
-                               span, clocks)
+    periods = clock_periods_ns({name: times for name, times in toggles.items() if "/" not in name}, span, clocks)
     text = report_power(liberty_path, netlist, spef, work, periods, vcd, scope)
     pins = annotated_pins(text)
     if pins == 0:
@@ -397,8 +396,8 @@ def vcd_energy(liberty_path, netlist, spef, vcd, work, clocks=CLOCKS, scope="rep
 def replay_energy(data, vdd, windows, codes, process=None, folder=None, work=None):
     """Energy in pJ of one conversion record, replayed on the routed netlist; the replay must give its codes.
 
-    Every cell pin of the routed netlist is dumped, so that read_vcd annotates them all and OpenSTA propagates
-    nothing. The energy is scaled from the Liberty's supply to the record's with its square.
+    The replay records every cell pin, since read_vcd annotates pins and the netlist's inner nets are none. The
+    energy is scaled from the Liberty's supply to the record's with its square.
     """
     liberty_path, liberty_vdd = liberty(process) if process else corner_liberty()
     netlist, spef = routed(folder)
