@@ -4,21 +4,14 @@ ngspice sets the temperature once for an analysis, so each temperature is a deck
 sign-off header and netlist and the body of benches/conversion.sp, and run in a process of its own.
 """
 import os
-import subprocess
 import sys
 
-from measure import bench, conversion
-from measure.deck import inline
+from measure import bench, conversion, deck
 from measure.waveform import MeasureError
 
 TEMPERATURES = (0, 25, 50, 75, 100)
 REFERENCE = 50
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-def compose_deck(header, netlist, body, temperature, root):
-    title, _, rest = body.partition("\n")
-    return "\n".join([title, header, f".temp {temperature}", netlist, inline(rest, root)])
+ROOT = deck.ROOT
 
 
 def corrected_errors(points, reference=REFERENCE):
@@ -31,16 +24,7 @@ def corrected_errors(points, reference=REFERENCE):
 
 def run_temperature(folder, header, netlist, body, temperature):
     run_folder = os.path.join(folder, f"temp_{temperature}")
-    os.makedirs(run_folder, exist_ok=True)
-    with open(os.path.join(run_folder, "run.sp"), "w") as handle:
-        handle.write(compose_deck(header, netlist, body, temperature, ROOT))
-    with open(os.path.join(run_folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-    with open(os.path.join(run_folder, "run.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, OMP_NUM_THREADS="1")).returncode
-    if status != 0:
-        raise MeasureError(f"ngspice failed at {temperature} C (exit {status}); see {run_folder}/run.log")
+    deck.run(run_folder, deck.compose(body, header, netlist, temperature, ROOT), f"the run at {temperature} C")
     return bench.figures(os.path.join(run_folder, "conversion.dat"), conversion.COLUMNS, conversion.analyse)
 
 

@@ -2,23 +2,25 @@
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an
 estimate. The comparator is frozen at the point of its integration where the decision is made and its input noise
-comes from .noise there, over the integration window. The sampled noise comes from .noise of the sampling network
-while it tracks the bridge. The model of the whole interface then adds both to its conversions.
+comes from .noise there, over the integration window. The kT/C of its integration and latch nodes when their reset
+opens, and the latch's own noise while it regenerates, are referred to the input through charge kicks on those
+nodes in the transient of one integration. The sampled noise comes from .noise of the sampling network while it
+tracks the bridge. The model of the whole interface, with every parameter taken from the corner's block runs, then
+adds both to its conversions.
 """
 import math
 import os
 import re
 import string
-import subprocess
 import sys
 
 import numpy as np
 
+from measure import deck, model_parameters
 from measure.waveform import MeasureError, crossing, crossings, read_wrdata
 from model import simulate
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DECKS = os.path.join(ROOT, "benches", "noise")
+DECKS = os.path.join(deck.ROOT, "benches", "noise")
 BOLTZMANN = 1.380649e-23
 CODES = 4096
 
@@ -26,20 +28,25 @@ CODES = 4096
 LATCH_DROOP = 0.05
 # the integration window opens as the integration nodes fall through VDD less this
 WINDOW_START = 0.01
-# the two sampling instants of one measurement are 27 CLK cycles apart at 16 MHz
-SAMPLE_SPACING = 27 / 16e6
 # band of the integration where the input noise and gain are read as white and integrating
 WHITE_BAND = (1e8, 1e9)
 # a reference within this factor of 4kTR is taken as noisy
 RESISTOR_TOLERANCE = 2.0
-REFERENCE_CURRENT = 50e-6
+# kicks: the charge on each node of a pair, and the latch difference of the 1 mV run at which they are compared
+SIGNAL = 1e-3
+KICK_CHARGE = 20e-18
+KICK_WIDTH = 2e-12
+LATCH_OBSERVED = 20e-3
+# regeneration: thermal noise of the cross-coupled devices, gm times this factor, which integrates to this factor
+# times kT/C on each latch node by the start of regeneration
+LATCH_NOISE_FACTOR = 1.0
 # model runs: inputs over one code of D1 - D2, measurements at each, from fixed seeds
 INPUTS = 16
 MEASUREMENTS = 128
 SEED = 1
 
 PRINTED = re.compile(r"^\s*(\S+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
+RECORDED = ("v(go)", "v(xcmp.intp)", "v(xcmp.intn)", "v(xcmp.latp)", "v(xcmp.latn)")
 
 
 def thermal(temperature):
@@ -53,36 +60,15 @@ def figure(name, value, note):
 def compose_deck(template, header, netlist, temperature=None, values=None):
     """Deck from a template in benches/noise, its placeholders filled, with the sign-off header and netlist."""
     body = string.Template(template).substitute(values or {})
-    title, _, rest = body.partition("\n")
-    lines = [title, header]
-    if temperature is not None:
-        lines.append(f".temp {temperature}")
-    lines += [netlist, rest]
-    return "\n".join(lines)
+    return deck.compose(body, header, netlist, temperature)
 
 
-def run_deck(folder, name, header, netlist, temperature=None, values=None):
-    """Run benches/noise/NAME.sp in a folder of its own and return its log; an ngspice error fails the run."""
+def run_deck(folder, name, header, netlist, temperature=None, values=None, run_name=None):
+    """Run benches/noise/NAME.sp in a folder of its own (run_name, by default NAME) and return the folder and log."""
     with open(os.path.join(DECKS, f"{name}.sp")) as handle:
-        deck = compose_deck(handle.read(), header, netlist, temperature, values)
-    run_folder = os.path.join(folder, name)
-    os.makedirs(run_folder, exist_ok=True)
-    with open(os.path.join(run_folder, "run.sp"), "w") as handle:
-        handle.write(deck)
-    with open(os.path.join(run_folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-    log_path = os.path.join(run_folder, "run.log")
-    with open(log_path, "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, OMP_NUM_THREADS="1")).returncode
-    with open(log_path) as handle:
-        text = handle.read()
-    if status != 0:
-        raise MeasureError(f"ngspice failed on {name} (exit {status}); see {log_path}")
-    errors = [line.strip() for line in text.splitlines() if ERROR.match(line)]
-    if errors:
-        raise MeasureError(f"ngspice reported an error on {name}: {errors[0]}; see {log_path}")
-    return run_folder, text
+        text = compose_deck(handle.read(), header, netlist, temperature, values)
+    run_folder = os.path.join(folder, run_name or name)
+    return run_folder, deck.run(run_folder, text, run_name or name)
 
 
 def read_printed(text, names):
@@ -102,32 +88,7 @@ def read_printed(text, names):
 
 
 def read_spectrum(path, columns):
-    """Columns of a table that ngspice's wrdata wrote from a noise or ac plot, frequency first."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
-    if len(lines) < 4:
-        raise MeasureError(f"{path}: fewer than three frequencies")
-    names = [name.lower() for name in lines[0]]
-    if names[0] != "frequency":
-        raise MeasureError(f"{path}: the first column is {names[0]!r}, not frequency")
-    try:
-        table = np.array([[float(field) for field in fields] for fields in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from error
-    if table.ndim != 2 or table.shape[1] != len(names):
-        raise MeasureError(f"{path}: rows do not match the {len(names)} columns")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: a value is not finite")
-    if table[0, 0] <= 0 or np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path}: frequencies are not positive and rising")
-    data = {name: table[:, index] for index, name in enumerate(names)}
-    missing = [name for name in columns if name.lower() not in data]
-    if missing:
-        raise MeasureError(f"{path}: missing column(s) {', '.join(missing)}")
-    return data
+    return read_wrdata(path, columns, scale="frequency", rising=True)
 
 
 def band_variance(frequency, density, window=None, spacing=None, points=20000):
@@ -165,21 +126,30 @@ def band_median(frequency, values, band=WHITE_BAND):
     return float(np.median(values[inside]))
 
 
-def subcircuit(netlist, name):
-    """Device lines of one subcircuit, continuations joined."""
-    lines, inside = [], False
+def logical_lines(netlist):
+    """Lines of a netlist with continuations joined and comments left out."""
+    lines = []
     for raw in netlist.splitlines():
         line = raw.strip()
-        words = line.lower().split()
-        if not words:
+        if not line or line.startswith("*"):
             continue
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
-            inside = True
-        elif inside and words[0] == ".ends":
-            return lines
-        elif inside and line.startswith("+") and lines:
+        if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
-        elif inside and not line.startswith("*"):
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit(netlist, name):
+    """Ports and device lines of one subcircuit."""
+    ports, lines, inside = None, [], False
+    for line in logical_lines(netlist):
+        words = line.lower().split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
+            ports, inside = line.split()[2:], True
+        elif inside and words[0] == ".ends":
+            return ports, lines
+        elif inside:
             lines.append(line)
     raise MeasureError(f"the netlist has no complete subcircuit {name}")
 
@@ -191,7 +161,7 @@ def parameters(words):
 def pair_devices(netlist):
     """Input devices of the comparator by side, as ngspice names them inside instance xcmp."""
     sides = {"inp": [], "inn": []}
-    for line in subcircuit(netlist, "comparator"):
+    for line in subcircuit(netlist, "comparator")[1]:
         words = line.split()
         if len(words) >= 6 and words[0][0] in "xX" and words[5].lower() == "sky130_fd_pr__nfet_01v8_lvt":
             gate = words[2].lower()
@@ -203,7 +173,7 @@ def pair_devices(netlist):
 
 
 def hold_point(data, vdd):
-    """Where the comparator decides, from a transient of one integration.
+    """Where the comparator decides, from a transient of one integration at SIGNAL.
 
     The decision point is where the latch nodes have fallen LATCH_DROOP below their peak after GO rises, so the
     latch NMOS carry the integration current on. The window runs from the integration nodes' fall through VDD
@@ -227,25 +197,82 @@ def hold_point(data, vdd):
     integration_level = float(np.interp(decision, time, integration))
     if not 10e-12 < window < 2e-9 or not 0 < integration_level < vdd - WINDOW_START:
         raise MeasureError(f"no integration: a {window * 1e12:.3g} ps window down to {integration_level:.3g} V")
-    gain = abs(float(np.interp(decision, time, data["v(xcmp.intp)"] - data["v(xcmp.intn)"]))) / 1e-3
-    return {"decision": decision, "window": window, "integration_level": integration_level,
-            "latch_level": float(np.interp(decision, time, latch)), "gain": gain}
+    gain = abs(float(np.interp(decision, time, data["v(xcmp.intp)"] - data["v(xcmp.intn)"]))) / SIGNAL
+    return {"decision": decision, "start": float(starts[-1]), "window": window, "go_rise": go_rise,
+            "integration_level": integration_level, "latch_level": float(np.interp(decision, time, latch)),
+            "gain": gain}
 
 
-def comparator_noise(folder, header, netlist, vdd, temperature):
+def integration_run(folder, header, netlist, name, vdiff, node="int", at=0.0, charge=0.0):
+    """Record of one integration at vdiff, with charge put on node p and taken from node n at a time."""
+    values = {"vdiff": f"{vdiff:.6g}", "node_p": f"{node}p", "node_n": f"{node}n", "at": f"{at:.6g}",
+              "width": f"{KICK_WIDTH / 2:.6g}", "current": f"{charge / KICK_WIDTH:.6g}"}
+    run_folder, _ = run_deck(folder, "comparator_integration", header, netlist, values=values, run_name=name)
+    return read_wrdata(os.path.join(run_folder, "integration.dat"), RECORDED)
+
+
+def difference(data, node, time):
+    return np.interp(time, data["time"], data[f"v(xcmp.{node}p)"] - data[f"v(xcmp.{node}n)"])
+
+
+def kick_referral(signal, base, kicked, node, at):
+    """Input that a kick on a pair of nodes stands for, per volt of the difference that it puts there, and the
+    capacitance of one node.
+
+    The kick and the input are compared by the latch difference that each adds to the run at no input, at the
+    moment when the input's has grown to LATCH_OBSERVED. The kick's own difference is read just after it.
+    """
+    time = signal["time"]
+    grown = difference(signal, "lat", time) - difference(base, "lat", time)
+    late = np.nonzero((time > at) & (np.abs(grown) >= LATCH_OBSERVED))[0]
+    if late.size == 0:
+        raise MeasureError(f"the latch difference of the {SIGNAL * 1e3:g} mV run never reaches "
+                           f"{LATCH_OBSERVED * 1e3:g} mV after the kick at {at * 1e12:.1f} ps")
+    observed = time[late[0]]
+    response = difference(kicked, "lat", observed) - difference(base, "lat", observed)
+    after = at + 1.5 * KICK_WIDTH
+    step = difference(kicked, node, after) - difference(base, node, after)
+    if not step > 0 or not abs(response) > 0:
+        raise MeasureError(f"a kick on the {node} nodes at {at * 1e12:.1f} ps moves nothing")
+    equivalent = SIGNAL * response / float(grown[late[0]])
+    return {"referral": abs(equivalent) / step, "capacitance": 2 * KICK_CHARGE / step}
+
+
+def reset_and_regeneration(folder, header, netlist, signal, point, temperature):
+    """Input-referred rms of the kT/C that the integration and latch nodes keep when their reset opens, and of
+    the latch's own noise while it regenerates, each with the referral and capacitance behind it."""
+    base = integration_run(folder, header, netlist, "integration_base", 0.0)
+    kicks = {"reset_int": ("int", point["start"]), "reset_latch": ("lat", point["start"]),
+             "regeneration": ("lat", point["decision"])}
+    kt = thermal(temperature)
+    figures = {}
+    for name, (node, at) in kicks.items():
+        kicked = integration_run(folder, header, netlist, f"integration_{name}", 0.0, node, at, KICK_CHARGE)
+        found = kick_referral(signal, base, kicked, node, at)
+        factor = LATCH_NOISE_FACTOR if name == "regeneration" else 1.0
+        figures[name] = dict(found, rms=found["referral"] * math.sqrt(2 * factor * kt / found["capacitance"]))
+    return figures
+
+
+def comparator_noise(folder, header, netlist, vdd, temperature, spacing):
     """Input-referred rms noise of one comparator decision (V), with the operating point behind it.
 
     .noise runs on the comparator held at its decision point, and the input noise is integrated over the
-    measured window (noise bandwidth 1/(2 window) for white noise), so this is an estimate.
+    measured window (noise bandwidth 1/(2 window) for white noise); spacing is the time between the two samples
+    that D1 - D2 subtracts. The reset and regeneration terms are added to that, so all of this is an estimate.
     """
-    run_folder, _ = run_deck(folder, "comparator_integration", header, netlist)
-    point = hold_point(read_wrdata(os.path.join(run_folder, "integration.dat"),
-                                   ("v(go)", "v(xcmp.intp)", "v(xcmp.intn)", "v(xcmp.latp)", "v(xcmp.latn)")), vdd)
+    signal = integration_run(folder, header, netlist, "integration", SIGNAL)
+    point = hold_point(signal, vdd)
     devices = pair_devices(netlist)
     values = {"integration_level": f"{point['integration_level']:.6g}", "latch_level": f"{point['latch_level']:.6g}",
               "pair_probes": " ".join(pair_probes(devices))}
     run_folder, log = run_deck(folder, "comparator_hold", header, netlist, values=values)
-    return dict(point, **held_comparator(run_folder, log, devices, point["window"], temperature))
+    held = held_comparator(run_folder, log, devices, point["window"], temperature, spacing)
+    kicked = reset_and_regeneration(folder, header, netlist, signal, point, temperature)
+    total = math.sqrt(held["rms"] ** 2 + sum(term["rms"] ** 2 for term in kicked.values()))
+    figures = dict(point, **held, **kicked)
+    figures.update(held_rms=held["rms"], rms=total)
+    return figures
 
 
 def pair_probes(devices):
@@ -253,7 +280,7 @@ def pair_probes(devices):
             for quantity in ("gm", "id")]
 
 
-def held_comparator(run_folder, log, devices, window, temperature):
+def held_comparator(run_folder, log, devices, window, temperature, spacing):
     """Figures of the held comparator from its log and its noise and gain tables in run_folder."""
     names = devices["inp"] + devices["inn"]
     holds = ["i(vhold_intp)", "i(vhold_intn)", "i(vhold_latp)", "i(vhold_latn)"]
@@ -269,8 +296,7 @@ def held_comparator(run_folder, log, devices, window, temperature):
 
     spectrum = read_spectrum(os.path.join(run_folder, "comparator_noise.dat"),
                              ("inoise_spectrum", "onoise_spectrum"))
-    variance = band_variance(spectrum["frequency"], spectrum["inoise_spectrum"], window=window,
-                             spacing=SAMPLE_SPACING)
+    variance = band_variance(spectrum["frequency"], spectrum["inoise_spectrum"], window=window, spacing=spacing)
     density = band_median(spectrum["frequency"], spectrum["inoise_spectrum"])
 
     # .noise must refer its output to the same differential input that the ac gain is taken from
@@ -296,12 +322,17 @@ def held_comparator(run_folder, log, devices, window, temperature):
 
 
 def dac_branches(netlist):
-    """Capacitor branches on each top plate of the DAC: (node on the far side, units), and the unit's size."""
-    branches = {"TOPP": [], "TOPN": []}
-    sizes = set()
-    for line in subcircuit(netlist, "cdac"):
+    """Units on each top plate of the DAC, grouped by the node on their far side, and the unit's size.
+
+    A schematic segment is one device of m units; a drawn array, extracted, is one device a unit. Both give
+    {"TOPP": [(node, units), ...], "TOPN": [...]} in the order of the netlist. The extracted array's parasitic
+    capacitors are left out, since they hold no more than a few percent of a top plate's capacitance.
+    """
+    branches = {"TOPP": {}, "TOPN": {}}
+    sizes = {}
+    for line in subcircuit(netlist, "cdac")[1]:
         words = line.split()
-        if len(words) < 4 or words[3].lower() != "sky130_fd_pr__cap_mim_m3_1":
+        if len(words) < 4 or words[0][0] not in "xX" or words[3].lower() != "sky130_fd_pr__cap_mim_m3_1":
             continue
         ends = [word.upper() for word in words[1:3]]
         top = next((end for end in ends if end in branches), None)
@@ -309,11 +340,16 @@ def dac_branches(netlist):
             continue
         other = words[1] if ends[1] == top else words[2]
         options = parameters(words[4:])
-        branches[top].append((other, int(options.get("m", "1"))))
-        sizes.add((options.get("w"), options.get("l")))
+        try:
+            units = int(options.get("m", "1"))
+            size = (float(options["w"]), float(options["l"]))
+        except (KeyError, ValueError):
+            raise MeasureError(f"the DAC unit '{line}' has no readable w, l and m") from None
+        sizes.setdefault(size, (options["w"], options["l"]))
+        branches[top][other] = branches[top].get(other, 0) + units
     if not branches["TOPP"] or not branches["TOPN"] or len(sizes) != 1:
         raise MeasureError("the DAC has no array of equal units on TOPP and TOPN")
-    return branches, sizes.pop()
+    return {top: list(found.items()) for top, found in branches.items()}, next(iter(sizes.values()))
 
 
 def held_voltage(top, branches, ports):
@@ -328,34 +364,34 @@ def held_voltage(top, branches, ports):
     return f"v({top})-({'+'.join(terms)})/{total}"
 
 
-def ktc_noise(folder, header, netlist, temperature):
+def ktc_noise(folder, header, netlist, temperature, spacing):
     """Sampled rms noise of one DAC side (V), against kT/C, and the references' noise against 4kTR.
 
     .noise runs on the bridge, test mux, sampler, DAC and comparator tracking the bridge, and the difference of
     the two sides' held voltages is integrated over frequency. A reference that makes no noise fails the bench.
     """
     branches, (width, length) = dac_branches(netlist)
-    words = next(line.split() for line in netlist.splitlines() if line.lower().startswith(".subckt cdac "))
-    ports = {word.upper() for word in words[2:]}
+    ports = {word.upper() for word in subcircuit(netlist, "cdac")[0]}
     values = {"unit_width": width, "unit_length": length, "units": sum(count for _, count in branches["TOPP"]),
               "held_p": held_voltage("TOPP", branches["TOPP"], ports),
-              "held_n": held_voltage("TOPN", branches["TOPN"], ports)}
+              "held_n": held_voltage("TOPN", branches["TOPN"], ports),
+              "reference_current": f"{model_parameters.REFERENCE_CURRENT:g}"}
     run_folder, log = run_deck(folder, "sampling", header, netlist, values=values)
-    return tracking_network(run_folder, log, temperature)
+    return tracking_network(run_folder, log, temperature, spacing)
 
 
-def tracking_network(run_folder, log, temperature):
+def tracking_network(run_folder, log, temperature, spacing, current=model_parameters.REFERENCE_CURRENT):
     """Figures of the tracking network from its log and its noise tables in run_folder."""
     printed = read_printed(log, ["v(rref_top)", "units_f"])
     # the sides are independent, so each has half the variance of their difference
     spectrum = read_spectrum(os.path.join(run_folder, "held.dat"), ("onoise_spectrum",))
-    variance = band_variance(spectrum["frequency"], spectrum["onoise_spectrum"], spacing=SAMPLE_SPACING) / 2
+    variance = band_variance(spectrum["frequency"], spectrum["onoise_spectrum"], spacing=spacing) / 2
     capacitance = printed["units_f"]
     kt = thermal(temperature)
     if capacitance <= 0:
         raise MeasureError(f"the DAC units measure {capacitance:.3g} F")
 
-    reference = printed["v(rref_top)"] / REFERENCE_CURRENT
+    reference = printed["v(rref_top)"] / current
     densities = {}
     for name in ("rref", "bridge_vn"):
         spectrum = read_spectrum(os.path.join(run_folder, f"{name}.dat"), ("onoise_spectrum",))
@@ -438,12 +474,32 @@ def environment():
     return folder, header, netlist, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
 
 
+def corner_parameters(folder, header, netlist, vdd, temperature):
+    """Every parameter of the model from the corner's block runs, as the model bench takes them."""
+    found, r_switch, _, _, _ = model_parameters.block_parameters(os.path.join(folder, "blocks"), header, netlist,
+                                                                 temperature)
+    return dict(found, vdd=vdd, r_switch=model_parameters.switch_at(r_switch, temperature))
+
+
+def sample_spacing(model, parameters, temperature):
+    """Time between the two samplings of one measurement (s), from a noise-free run of the model."""
+    result = model.measure(dict(parameters, temp=temperature), 1)[0]
+    return result["t_spacing_us"] * 1e-6
+
+
 def main():
     folder, header, netlist, vdd, temperature = environment()
 
-    comparator = comparator_noise(folder, header, netlist, vdd, temperature)
+    parameters = corner_parameters(folder, header, netlist, vdd, temperature)
+    for name, value in parameters.items():
+        print(f"{name} = {value:.6g}")
+    model = simulate.Model(os.path.join(folder, "model"))
+    spacing = sample_spacing(model, parameters, temperature)
+    figure("sample_spacing_us", spacing * 1e6, "model, top plates opening for D1 and for D2")
+
+    comparator = comparator_noise(folder, header, netlist, vdd, temperature, spacing)
     note = "frozen .noise at the decision point"
-    figure("comparator_uv", comparator["rms"] * 1e6, f"{note}, input-referred over the integration window")
+    figure("comparator_held_uv", comparator["held_rms"] * 1e6, f"{note}, input-referred over the integration window")
     figure("comparator_density_nv", comparator["density"] * 1e9, f"{note}, input-referred, 0.1 to 1 GHz")
     figure("comparator_window_ps", comparator["window"] * 1e12, "transient of one integration")
     figure("comparator_hold_v", comparator["integration_level"], "integration nodes at the decision point")
@@ -452,8 +508,16 @@ def main():
     figure("integration_cap_ff", comparator["capacitance"] * 1e15, f"{note}, from gm and the integrating gain")
     figure("pair_noise_share", comparator["pair_share"], f"{note}, 0.1 to 1 GHz")
     figure("pair_excess_noise", comparator["excess"], f"{note}, pair density over 8kT/gm")
+    note = "charge kick in the transient of one integration"
+    figure("reset_int_uv", comparator["reset_int"]["rms"] * 1e6, f"{note}, kT/C of the integration nodes")
+    figure("reset_int_cap_ff", comparator["reset_int"]["capacitance"] * 1e15, f"{note}, one integration node")
+    figure("reset_latch_uv", comparator["reset_latch"]["rms"] * 1e6, f"{note}, kT/C of the latch nodes")
+    figure("regeneration_uv", comparator["regeneration"]["rms"] * 1e6,
+           f"{note}, {LATCH_NOISE_FACTOR:g} kT/C on each latch node at the decision point")
+    figure("latch_cap_ff", comparator["regeneration"]["capacitance"] * 1e15, f"{note}, one latch node")
+    figure("comparator_uv", comparator["rms"] * 1e6, "held .noise, resets and regeneration together")
 
-    sampled = ktc_noise(folder, header, netlist, temperature)
+    sampled = ktc_noise(folder, header, netlist, temperature, spacing)
     note = ".noise of the tracking network"
     figure("ktc_uv", sampled["rms"] * 1e6, f"{note}, one side, over frequency")
     figure("ktc_ideal_uv", sampled["ktc"] * 1e6, "kT/C of one side's DAC units")
@@ -464,9 +528,6 @@ def main():
     slope = code_slope(folder, header, netlist, vdd, temperature)
     figure("code_slope", slope, "D1 - D2 of the bridge alone, codes per C")
 
-    # the references keep the model's law, which moves D1 - D2 at res high or low but not its noise
-    model = simulate.Model(os.path.join(folder, "model"))
-    parameters = {"vdd": vdd, "c_dac": sampled["capacitance"]}
     parts = combine(model.measure, parameters, temperature, slope, comparator["rms"], sampled["rms"])
     note = f"model, {INPUTS} inputs over one code, {MEASUREMENTS} measurements each"
     figure("quantization_lsb", parts["quantization"], f"{note}, noise-free codes about the ideal")

@@ -7,8 +7,12 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, required=()):
-    """Read a table written by ngspice's wrdata with wr_singlescale and wr_vecnames set."""
+def read_wrdata(path, required=(), scale="time", rising=False):
+    """Read a table written by ngspice's wrdata with wr_singlescale and wr_vecnames set.
+
+    The first column must be the named scale. It may not run backwards, and with rising it must be positive and
+    rise at every row (a frequency sweep).
+    """
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -18,8 +22,8 @@ def read_wrdata(path, required=()):
         raise MeasureError(f"{path}: fewer than two rows of data")
 
     names = [name.lower() for name in lines[0]]
-    if names[0] != "time":
-        raise MeasureError(f"{path}: the first column is {names[0]!r}, not time")
+    if names[0] != scale:
+        raise MeasureError(f"{path}: the first column is {names[0]!r}, not {scale}")
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(names):
@@ -31,8 +35,11 @@ def read_wrdata(path, required=()):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value is not finite")
-    if np.any(np.diff(table[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+    steps = np.diff(table[:, 0])
+    if rising and (table[0, 0] <= 0 or np.any(steps <= 0)):
+        raise MeasureError(f"{path}: {scale} is not positive and rising")
+    if np.any(steps < 0):
+        raise MeasureError(f"{path}: {scale} runs backwards")
 
     columns = {name: table[:, index] for index, name in enumerate(names)}
     missing = [name for name in required if name.lower() not in columns]

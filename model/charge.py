@@ -79,8 +79,11 @@ class Converter:
             drive += coupling * (series_levels.get(name, held) - held)
         return (charge + drive) / total
 
-    def convert(self, ap, an, vdd, parasitic_p_f=0.0, parasitic_n_f=0.0, comparator_offset=0.0):
-        """Ten-bit code and half-code bit of one conversion, following the SAR sequence of the logic."""
+    def convert(self, ap, an, vdd, parasitic_p_f=0.0, parasitic_n_f=0.0, comparator_offset=0.0, cm_slope=0.0,
+                cm=0.0):
+        """Ten-bit code and half-code bit of one conversion, following the SAR sequence of the logic.
+
+        The comparator's offset moves by cm_slope times the top plates' common mode less cm."""
         thermometer, binary, lsb, half = 4, [0] * 6, 0, 0
         bits = []
 
@@ -91,7 +94,8 @@ class Converter:
             high_p["L"] = vdd * lsb
             top_p = self.top_voltage("P", ap, high_p, {}, vdd, parasitic_p_f)
             top_n = self.top_voltage("N", an, high_n, {"NH": vdd * (1 - half)}, vdd, parasitic_n_f)
-            return int(top_n - top_p + comparator_offset > 0)
+            offset = comparator_offset + cm_slope * ((top_p + top_n) / 2 - cm)
+            return int(top_n - top_p + offset > 0)
 
         for weight in (4, 2, 1):
             keep = decide()

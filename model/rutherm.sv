@@ -58,8 +58,10 @@ module rutherm_analog (
   real attenuation = real_argument("attenuation", 0.993);
   real ktc_noise   = real_argument("ktc_noise", 0.0);
 
-  // comparator and loop, times in ns
-  real comparator_offset = real_argument("comparator_offset", 0.0);
+  // comparator and loop, times in ns; the offset moves with the top plates' common mode from comparator_cm on
+  real comparator_offset   = real_argument("comparator_offset", 0.0);
+  real comparator_cm       = real_argument("comparator_cm", 1.016);
+  real comparator_cm_slope = real_argument("comparator_cm_slope", 0.0);
   real comparator_noise  = real_argument("comparator_noise", 0.0);
   real t_decide          = real_argument("t_decide", 1.3);
   real t_rdy             = real_argument("t_rdy", 1.4);
@@ -129,9 +131,12 @@ module rutherm_analog (
   // charge fixed when the top plates open
   real sampled_p = 0.0, sampled_n = 0.0;
   real t_on = 0.0;
+  realtime sampled_at = 0.0, spacing = 0.0;
 
   always @(negedge samp_top) begin
     t_on = $realtime - connected;
+    spacing = $realtime - sampled_at;
+    sampled_at = $realtime;
     sampled_p = settled(ap_from, ap_to) + ktc_noise * gaussian();
     sampled_n = settled(an_from, an_to) + ktc_noise * gaussian();
   end
@@ -145,7 +150,7 @@ module rutherm_analog (
     high_n = 64 * (7 - $countones(dac_u)) + (63 - dac_b) - 0.5 * dac_half;
     top_p = vdd + attenuation * (vdd * high_p - UNITS * sampled_p) / UNITS;
     top_n = vdd + attenuation * (vdd * high_n - UNITS * sampled_n) / UNITS;
-    return top_n - top_p;
+    return top_n - top_p + comparator_offset + comparator_cm_slope * (0.5 * (top_p + top_n) - comparator_cm);
   endfunction
 
   // comparator, armed by CMP_EN with RDY low; a trial is kept on DEC = 1
@@ -162,7 +167,7 @@ module rutherm_analog (
       if (cmp_en === 1'b1 && decisions != stop_after) begin
         #(t_decide);
         if (cmp_en === 1'b1) begin
-          dec = comparator_input() + comparator_offset + comparator_noise * gaussian() > 0.0;
+          dec = comparator_input() + comparator_noise * gaussian() > 0.0;
           decisions++;
           rdy = 1'b1;
           #(t_rdy);
@@ -256,6 +261,8 @@ module rutherm_driver;
     $display("parameter c_p = %0.17g", model.analog.c_p);
     $display("parameter attenuation = %0.17g", model.analog.attenuation);
     $display("parameter comparator_offset = %0.17g", model.analog.comparator_offset);
+    $display("parameter comparator_cm = %0.17g", model.analog.comparator_cm);
+    $display("parameter comparator_cm_slope = %0.17g", model.analog.comparator_cm_slope);
     $display("parameter comparator_noise = %0.17g", model.analog.comparator_noise);
     $display("parameter ktc_noise = %0.17g", model.analog.ktc_noise);
     $display("parameter seed = %0d", model.analog.seed);
@@ -305,6 +312,7 @@ module rutherm_driver;
       $display("diff = %0d", $signed(diff));
       $display("err = %0d", err);
       $display("t_meas_us = %0.6f", (finished - started) / 1000.0);
+      $display("t_spacing_us = %0.6f", model.analog.spacing / 1000.0);
       repeat (2) @(posedge clk);
     end
     $finish(0);

@@ -13,8 +13,9 @@ TOP = "rutherm_driver"
 INTEGERS = ("test", "ton", "seed", "stop_after", "measurements")
 REALS = ("vdd", "temp", "vdiff", "r_sensor_50", "sensor_tc1", "r_ref_50", "ref_tc1", "ref_tc2",
          "ref_mismatch1", "ref_mismatch2", "ref_mismatch3", "r_switch", "c_dac", "c_p", "attenuation",
-         "comparator_offset", "comparator_noise", "ktc_noise", "t_decide", "t_rdy", "t_loop", "late_rdy_ns")
-RESULTS = ("d1", "d2", "diff", "err", "t_meas_us")
+         "comparator_offset", "comparator_cm", "comparator_cm_slope", "comparator_noise", "ktc_noise", "t_decide",
+         "t_rdy", "t_loop", "late_rdy_ns")
+RESULTS = ("d1", "d2", "diff", "err", "t_meas_us", "t_spacing_us")
 
 LINE = re.compile(r"^(parameter )?(\w+) = (\S+)$")
 
@@ -57,7 +58,7 @@ def number(name, text):
 def parse(log, parameters, count):
     """Results of count measurements from the model's output, with every parameter read back as it was given.
 
-    The output is every parameter once, then for each measurement its number and the five results, in order.
+    The output is every parameter once, then for each measurement its number and its results, in order.
     Any other line, a missing or repeated one, or a result out of its range raises ModelError.
     """
     echoed, results = {}, []
@@ -71,11 +72,11 @@ def parse(log, parameters, count):
                 raise ModelError(f"parameter {name} read back twice or unknown")
             echoed[name] = number(name, text)
         elif name == "measurement":
-            if number("measurements", text) != len(results) + 1 or (results and len(results[-1]) != 5):
+            if number("measurements", text) != len(results) + 1 or (results and len(results[-1]) != len(RESULTS)):
                 raise ModelError(f"measurement {text} out of order or incomplete")
             results.append({})
         else:
-            expected = RESULTS[len(results[-1])] if results and len(results[-1]) < 5 else None
+            expected = RESULTS[len(results[-1])] if results and len(results[-1]) < len(RESULTS) else None
             if name != expected:
                 raise ModelError(f"'{line}' where {expected or 'a measurement'} was due")
             results[-1][name] = number(name, text)
@@ -86,7 +87,7 @@ def parse(log, parameters, count):
     for name, value in {**parameters, "measurements": count}.items():
         if not math.isclose(echoed[name], value, rel_tol=1e-12, abs_tol=0.0):
             raise ModelError(f"{name} was given as {value} and read back as {echoed[name]}")
-    if len(results) != count or any(len(result) != 5 for result in results):
+    if len(results) != count or any(len(result) != len(RESULTS) for result in results):
         raise ModelError(f"{len(results)} measurements reported, {count} run")
 
     for result in results:
@@ -94,8 +95,8 @@ def parse(log, parameters, count):
             raise ModelError(f"result out of range: {result}")
         if abs(result["diff"] - 2 * (result["d1"] - result["d2"])) > 1:
             raise ModelError(f"diff = {result['diff']} does not belong to d1 = {result['d1']}, d2 = {result['d2']}")
-        if not 0.0 < result["t_meas_us"] < 100.0:
-            raise ModelError(f"t_meas_us = {result['t_meas_us']}")
+        if not 0.0 < result["t_spacing_us"] < result["t_meas_us"] < 100.0:
+            raise ModelError(f"t_meas_us = {result['t_meas_us']}, t_spacing_us = {result['t_spacing_us']}")
     return results
 
 
@@ -123,7 +124,9 @@ class Model:
         return run.stdout
 
     def measure(self, parameters=None, count=1):
-        """count measurements in one run, each {d1, d2, diff, err, t_meas_us}; diff counts half codes."""
+        """count measurements in one run, each {d1, d2, diff, err, t_meas_us, t_spacing_us}; diff counts half codes.
+
+        t_spacing_us is the time between the two samplings of the bridge, when the top plates open."""
         parameters = dict(parameters or {})
         if "measurements" in parameters:
             raise ModelError("give the number of measurements as count")

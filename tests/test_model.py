@@ -16,7 +16,8 @@ TYPICAL = {
     "r_sensor_50": 10.0e3, "sensor_tc1": 1.7e-3, "r_ref_50": 10.0e3, "ref_tc1": 5.53e-4, "ref_tc2": 1.2e-6,
     "ref_mismatch1": 0.0, "ref_mismatch2": 0.0, "ref_mismatch3": 0.0, "r_switch": 5.3,
     "c_dac": 16.1e-12, "c_p": 2.0e-12, "attenuation": 0.993,
-    "comparator_offset": 0.0, "comparator_noise": 0.0, "ktc_noise": 0.0, "seed": 1,
+    "comparator_offset": 0.0, "comparator_cm": 1.016, "comparator_cm_slope": 0.0, "comparator_noise": 0.0,
+    "ktc_noise": 0.0, "seed": 1,
     "t_decide": 1.3, "t_rdy": 1.4, "t_loop": 3.5, "stop_after": -1, "late_rdy_ns": -1.0,
 }
 
@@ -66,7 +67,8 @@ def doubled(p):
     converter = Converter(unit_f=UNIT_F)
     results = []
     for polarity in (1, 2):
-        code, half = converter.convert(*sampled(p, polarity), p["vdd"], parasitic, parasitic, p["comparator_offset"])
+        code, half = converter.convert(*sampled(p, polarity), p["vdd"], parasitic, parasitic, p["comparator_offset"],
+                                       p["comparator_cm_slope"], p["comparator_cm"])
         results.append(2 * code + half)
     return results
 
@@ -143,6 +145,14 @@ def test_on_time_sets_the_measurement_time(model):
     assert 3.0 < run(model)["t_meas_us"] < 5.0
 
 
+def test_samples_are_spaced_by_the_on_time_and_one_conversion(model):
+    short = run(model, ton=-8)
+    long = run(model, ton=7)
+    assert long["t_spacing_us"] - short["t_spacing_us"] == pytest.approx(15 * PERIOD_NS * 1e-3, abs=1e-6)
+    # 22 + TON CLK of tracking, the conversion and the two cycles of copy and gap
+    assert run(model)["t_spacing_us"] == pytest.approx(27 * PERIOD_NS * 1e-3, abs=PERIOD_NS * 1e-3)
+
+
 def test_slow_loop_lengthens_the_conversion(model):
     assert run(model, t_loop=30.0)["t_meas_us"] > run(model)["t_meas_us"] + 2 * PERIOD_NS * 1e-3
 
@@ -159,6 +169,7 @@ SENSITIVE = [
     ("ref_mismatch3", 0.01, {"temp": 50.0}),
     ("r_switch", 40.0, {"temp": 100.0}),
     ("comparator_offset", 2.0e-3, {"temp": 50.0}),
+    ("comparator_cm_slope", 0.1, {"temp": 50.0, "comparator_cm": 0.9}),
     ("attenuation", 0.9, {"temp": 50.0, "comparator_offset": 4.0e-3}),
     ("vdiff", 0.1234, {"test": 1}),
     ("vdd", 1.8, {"test": 1, "vdiff": 0.1234}),

@@ -1,6 +1,6 @@
 import pytest
 
-from measure import model_agreement
+from measure import model_agreement, model_parameters
 from measure.waveform import MeasureError
 
 TEMPERATURES = model_agreement.TEMPERATURES
@@ -16,7 +16,7 @@ def law_values(r50=10e3, tc1=5.5e-4, tc2=1.2e-6, sensor_tc1=1.7e-3):
 
 
 def test_resistor_laws_are_recovered():
-    law, residual, _, _ = model_agreement.resistor_laws(law_values())
+    law, residual, _, _ = model_parameters.resistor_laws(law_values())
     assert law["r_ref_50"] == pytest.approx(10e3, rel=1e-9)
     assert law["ref_tc1"] == pytest.approx(5.5e-4, rel=1e-6)
     assert law["ref_tc2"] == pytest.approx(1.2e-6, rel=1e-6)
@@ -25,7 +25,7 @@ def test_resistor_laws_are_recovered():
 
 
 def test_resistor_laws_see_a_doubled_coefficient():
-    law, _, _, _ = model_agreement.resistor_laws(law_values(tc1=1.1e-3))
+    law, _, _, _ = model_parameters.resistor_laws(law_values(tc1=1.1e-3))
     assert law["ref_tc1"] == pytest.approx(1.1e-3, rel=1e-6)
 
 
@@ -33,19 +33,19 @@ def test_negative_replica_fails():
     values = law_values()
     values["r_ref_75"] = [-1.0]
     with pytest.raises(MeasureError):
-        model_agreement.resistor_laws(values)
+        model_parameters.resistor_laws(values)
 
 
 def test_echoed_reads_exact_counts():
     text = "junk\nr_a = 1.5\nr_a = 2e3\nr_b = -4\n"
-    assert model_agreement.echoed(text, {"r_a": 2, "r_b": 1}) == {"r_a": [1.5, 2000.0], "r_b": [-4.0]}
+    assert model_parameters.echoed(text, {"r_a": 2, "r_b": 1}) == {"r_a": [1.5, 2000.0], "r_b": [-4.0]}
 
 
 @pytest.mark.parametrize("text", ["r_a = 1.5\n", "r_a = 1.5\nr_a = 2\nr_a = 3\n", "r_a = 1.5\nr_a = nan(x)\n",
                                   ""])
 def test_echoed_missing_extra_or_garbled_fails(text):
     with pytest.raises(MeasureError):
-        model_agreement.echoed(text, {"r_a": 2})
+        model_parameters.echoed(text, {"r_a": 2})
 
 
 def test_agreement_is_the_worst_temperature_in_either_order():
@@ -71,7 +71,49 @@ def test_ideal_differences_follow_the_bridge():
 
 def test_mismatch_deck_needs_the_switch_line():
     with pytest.raises(MeasureError):
-        model_agreement.mismatch_deck("* header\n", "", 25)
-    deck = model_agreement.mismatch_deck(".param MC_MM_SWITCH=0\n", "", 25, count=3)
+        model_parameters.mismatch_deck("* header\n", "", 25)
+    deck = model_parameters.mismatch_deck(".param MC_MM_SWITCH=0\n", "", 25, count=3)
     assert ".param MC_MM_SWITCH=1" in deck
     assert deck.count("rutherm_rref") == 3
+
+
+def trip_values(trips=(12e-6, 60e-6, -30e-6), cms=(1.016, 1.041, 0.991), servo=(-15e-6, -60e-6, 30e-6),
+                reach=(2.5e-3, 0.25e-3)):
+    return {"trip_v": list(trips), "cm_v": list(cms), "servo_v": list(servo), "servo_reach_v": list(reach)}
+
+
+def test_trip_points_give_the_offset_and_slope_in_the_sign_that_the_model_adds():
+    found = model_parameters.trip_points(trip_values())
+    assert found["comparator_offset"] == pytest.approx(-12e-6)
+    assert found["comparator_cm"] == pytest.approx(1.016)
+    # the trip point rises 90 uV over 50 mV, so the offset that the model adds falls by 1.8 uV per mV
+    assert found["comparator_cm_slope"] == pytest.approx(-1.8e-3)
+    swapped = model_parameters.trip_points(trip_values(trips=(12e-6, -30e-6, 60e-6)))
+    assert swapped["comparator_cm_slope"] == pytest.approx(1.8e-3)
+
+
+@pytest.mark.parametrize("values", [
+    trip_values(servo=(-2.2e-3, -2.2e-3, -2.2e-3)),
+    trip_values(servo=(-15e-6, -0.3e-3, 30e-6)),
+    trip_values(cms=(1.041, 1.016, 0.991)),
+], ids=["first_window_at_its_reach", "next_window_at_its_reach", "common_modes_out_of_order"])
+def test_servo_that_did_not_close_or_common_modes_out_of_order_fail(values):
+    with pytest.raises(MeasureError):
+        model_parameters.trip_points(values)
+
+
+def test_switch_resistance_is_interpolated_inside_the_run_only():
+    r_switch = {0: 4.0, 25: 5.0, 50: 6.0, 75: 7.0, 100: 8.0}
+    assert model_parameters.switch_at(r_switch, 25) == pytest.approx(5.0)
+    assert model_parameters.switch_at(r_switch, 37.5) == pytest.approx(5.5)
+    with pytest.raises(MeasureError):
+        model_parameters.switch_at(r_switch, 125)
+
+
+def test_comparator_parts_each_draw_and_measure_their_own_trip_points():
+    deck = model_parameters.comparator_parts_deck(".param MC_MM_SWITCH=0\n", "* cells", 25, count=3)
+    assert ".param MC_MM_SWITCH=1" in deck
+    assert sum(line.endswith(" comparator") for line in deck.splitlines()) == 3
+    assert deck.count("echo part_trip_v") == 9 and deck.count("echo servo_reach_v") == 2
+    with pytest.raises(MeasureError):
+        model_parameters.comparator_parts_deck("* header\n", "", 25)

@@ -5,11 +5,13 @@ import subprocess
 import numpy as np
 import pytest
 
-from measure import noise
+from measure import deck, noise
 from measure.waveform import MeasureError, read_wrdata
 
 FREQUENCY = np.geomspace(1e3, 1e11, 161)
 KT = noise.thermal(25.0)
+# 27 CLK at 16 MHz, the spacing of the two samples in the model's run at TON = 0
+SPACING = 27 / 16e6
 # tables and printed lines of the typical run with the extracted comparator and sampler (signoff sim, noise bench,
 # --corner typical --samples 0), cut to the lines that the bench reads and the integration to 0.9 to 1.6 ns
 CASE = os.path.join(os.path.dirname(__file__), "cases", "noise_typical")
@@ -45,7 +47,7 @@ def test_doubling_the_window_halves_the_variance():
 
 def test_sample_difference_leaves_white_noise_as_it_is():
     white = np.full(FREQUENCY.shape, 3e-9)
-    variance = noise.band_variance(FREQUENCY, white, window=150e-12, spacing=noise.SAMPLE_SPACING)
+    variance = noise.band_variance(FREQUENCY, white, window=150e-12, spacing=SPACING)
     assert variance == pytest.approx(9e-18 / (2 * 150e-12), rel=0.01)
 
 
@@ -54,12 +56,12 @@ def test_sample_difference_keeps_of_a_slow_noise_what_decorrelates_between_the_s
     corner = 1e3
     slow = np.sqrt(1e-12 / (1 + (frequency / corner) ** 2))
     plain = noise.band_variance(frequency, slow)
-    kept = noise.band_variance(frequency, slow, spacing=noise.SAMPLE_SPACING)
+    kept = noise.band_variance(frequency, slow, spacing=SPACING)
     assert plain == pytest.approx(1e-12 * corner * math.pi / 2, rel=0.01)
-    assert kept / plain == pytest.approx(1 - math.exp(-2 * math.pi * corner * noise.SAMPLE_SPACING), rel=0.05)
+    assert kept / plain == pytest.approx(1 - math.exp(-2 * math.pi * corner * SPACING), rel=0.05)
 
 
-@pytest.mark.parametrize("spacing", [None, noise.SAMPLE_SPACING])
+@pytest.mark.parametrize("spacing", [None, SPACING])
 def test_one_pole_network_integrates_to_kt_over_c(spacing):
     variance = noise.band_variance(FREQUENCY, single_pole(5e3, 16e-12), spacing=spacing)
     assert variance == pytest.approx(KT / 16e-12, rel=0.01)
@@ -122,7 +124,7 @@ def fake_ngspice(monkeypatch, text, status=0):
         stdout.write(text)
         stdout.flush()
         return subprocess.CompletedProcess(command, status)
-    monkeypatch.setattr(noise.subprocess, "run", run)
+    monkeypatch.setattr(deck.subprocess, "run", run)
 
 
 def test_ngspice_error_in_the_log_fails_the_run(tmp_path, monkeypatch):
@@ -202,7 +204,7 @@ def held_files(folder, density=3e-9, gain=1.0, gm_over_c=5e10, leak=4e9, hold=-5
 
 def test_held_comparator_refers_the_input_noise_over_the_window(tmp_path):
     log = held_files(tmp_path)
-    figures = noise.held_comparator(str(tmp_path), log, DEVICES, 150e-12, 25.0)
+    figures = noise.held_comparator(str(tmp_path), log, DEVICES, 150e-12, 25.0, SPACING)
     # the input-referred column, not the output one about ten times larger
     assert figures["rms"] == pytest.approx(math.sqrt(9e-18 / (2 * 150e-12)), rel=0.01)
     assert figures["density"] == pytest.approx(3e-9)
@@ -215,20 +217,20 @@ def test_held_comparator_refers_the_input_noise_over_the_window(tmp_path):
 def test_noise_referred_to_another_source_than_the_ac_input_fails(tmp_path):
     log = held_files(tmp_path, gain=2.0)
     with pytest.raises(MeasureError, match="ac gain"):
-        noise.held_comparator(str(tmp_path), log, DEVICES, 150e-12, 25.0)
+        noise.held_comparator(str(tmp_path), log, DEVICES, 150e-12, 25.0, SPACING)
 
 
 def test_hold_sources_that_sink_the_pair_current_fail(tmp_path):
     log = held_files(tmp_path, hold=500e-6)
     with pytest.raises(MeasureError, match="off"):
-        noise.held_comparator(str(tmp_path), log, DEVICES, 150e-12, 25.0)
+        noise.held_comparator(str(tmp_path), log, DEVICES, 150e-12, 25.0, SPACING)
 
 
 def test_missing_noise_table_fails(tmp_path):
     log = held_files(tmp_path)
     (tmp_path / "comparator_noise.dat").unlink()
     with pytest.raises(MeasureError, match="cannot read"):
-        noise.held_comparator(str(tmp_path), log, DEVICES, 150e-12, 25.0)
+        noise.held_comparator(str(tmp_path), log, DEVICES, 150e-12, 25.0, SPACING)
 
 
 COMPARATOR = """.subckt comparator INP INN CLK DEC RDY VDD VSS
@@ -285,7 +287,7 @@ def sampling_files(folder, reference=9869.0, silent=None):
 
 
 def test_tracking_network_gives_kt_over_c_of_one_side(tmp_path):
-    figures = noise.tracking_network(str(tmp_path), sampling_files(tmp_path), 25.0)
+    figures = noise.tracking_network(str(tmp_path), sampling_files(tmp_path), 25.0, SPACING)
     assert figures["rms"] == pytest.approx(math.sqrt(KT / 16e-12), rel=0.01)
     assert figures["ktc"] == pytest.approx(math.sqrt(KT / 16e-12))
     assert figures["reference"] == pytest.approx(9869.0)
@@ -296,7 +298,7 @@ def test_tracking_network_gives_kt_over_c_of_one_side(tmp_path):
 @pytest.mark.parametrize("silent", ["rref", "bridge_vn"])
 def test_silent_poly_reference_fails(tmp_path, silent):
     with pytest.raises(MeasureError, match="not making thermal noise"):
-        noise.tracking_network(str(tmp_path), sampling_files(tmp_path, silent=silent), 25.0)
+        noise.tracking_network(str(tmp_path), sampling_files(tmp_path, silent=silent), 25.0, SPACING)
 
 
 def test_code_difference_subtracts_the_reversed_polarity():
@@ -367,7 +369,7 @@ def test_recorded_integration_gives_the_decision_point_of_its_run():
 def test_recorded_comparator_tables_give_the_figures_of_their_run():
     with open(os.path.join(CASE, "hold.log")) as handle:
         log = handle.read()
-    figures = noise.held_comparator(CASE, log, EXTRACTED_PAIR, 149.982e-12, 25.0)
+    figures = noise.held_comparator(CASE, log, EXTRACTED_PAIR, 149.982e-12, 25.0, SPACING)
     assert figures["rms"] == pytest.approx(188.877e-6, rel=1e-4)
     assert figures["gm_over_id"] == pytest.approx(10.0704, rel=1e-4)
     assert figures["capacitance"] == pytest.approx(92.5852e-15, rel=1e-4)
@@ -377,7 +379,104 @@ def test_recorded_comparator_tables_give_the_figures_of_their_run():
 def test_recorded_sampling_tables_give_the_figures_of_their_run():
     with open(os.path.join(CASE, "sampling.log")) as handle:
         log = handle.read()
-    figures = noise.tracking_network(CASE, log, 25.0)
+    figures = noise.tracking_network(CASE, log, 25.0, SPACING)
     assert figures["rms"] == pytest.approx(15.7559e-6, rel=1e-4)
     assert figures["ktc"] == pytest.approx(16.0097e-6, rel=1e-4)
     assert figures["bridge_ratio"] == pytest.approx(1.00022, rel=1e-4)
+
+
+def test_extracted_array_is_grouped_by_far_node_and_counted():
+    with open(os.path.join(os.path.dirname(__file__), "cases", "cdac_extracted.spice")) as handle:
+        extracted = handle.read()
+    branches, size = noise.dac_branches(extracted)
+    assert size == ("1.25", "1.25")
+    assert branches["TOPP"] == [("PS", 3), ("PU1", 2), ("unit_11/a_312_88#", 1), ("VSS", 1)]
+    assert branches["TOPN"] == [("NS", 3), ("NU1", 2), ("a_120_88#", 1)]
+    ports, _ = noise.subcircuit(extracted, "cdac")
+    assert noise.held_voltage("TOPP", branches["TOPP"], {port.upper() for port in ports}) == \
+        "v(TOPP)-(3*v(PS)+2*v(PU1)+1*v(xdac.unit_11/a_312_88#))/7"
+
+
+def test_extracted_and_segment_forms_of_one_array_weigh_alike():
+    segments = ".subckt cdac TOPP TOPN PS PU1 NS VSS\nxcps TOPP PS sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=3 mult=3\n" \
+               "xcpu TOPP PU1 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=2 mult=2\n" \
+               "xcns TOPN NS sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=5 mult=5\n.ends\n"
+    units = [".subckt cdac TOPP TOPN PS PU1 NS VSS"]
+    units += [f"X{index} TOPP {node} sky130_fd_pr__cap_mim_m3_1 l=1.25 w=1.25"
+              for index, node in enumerate(["PU1", "PS", "PS", "PU1", "PS"])]
+    units += [f"X{5 + index} TOPN NS sky130_fd_pr__cap_mim_m3_1 l=1.250 w=1.250" for index in range(5)] + [".ends"]
+    first, _ = noise.dac_branches(segments)
+    second, _ = noise.dac_branches("\n".join(units))
+    assert sorted(first["TOPP"]) == sorted(second["TOPP"]) and first["TOPN"] == second["TOPN"]
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("X8 TOPN NU1 sky130_fd_pr__cap_mim_m3_1 l=1.25 w=1.25", "X8 TOPN NU1 sky130_fd_pr__cap_mim_m3_1 l=2.5 w=1.25"),
+    lambda text: text.replace("X6 TOPP PU1 sky130_fd_pr__cap_mim_m3_1 l=1.25 w=1.25 m=2", "X6 TOPP PU1 sky130_fd_pr__cap_mim_m3_1 l=1.25 m=2"),
+    lambda text: text.replace(".ends", ""),
+    lambda text: text.replace("TOPN", "TOPX"),
+], ids=["unequal_unit", "unit_without_width", "unfinished", "no_n_side"])
+def test_array_of_unequal_or_unreadable_units_fails(change):
+    with open(os.path.join(os.path.dirname(__file__), "cases", "cdac_extracted.spice")) as handle:
+        extracted = handle.read()
+    with pytest.raises(MeasureError):
+        noise.dac_branches(change(extracted))
+
+
+# resets and regeneration
+
+def kicked_run(latch_gain, node=None, step=0.0, at=1.0e-9, offset=2e-3):
+    """Record of one integration: the latch difference grows from 1.2 ns as latch_gain volts per volt of
+    exp((t - 1.2 ns)/30 ps), the whole record's own offset adds offset volts of it, and a kick at 'at' steps the
+    difference of a pair of nodes by step."""
+    time = np.linspace(0, 2e-9, 20001)
+    growth = np.exp(np.clip(time - 1.2e-9, None, 0.3e-9) / 30e-12)
+    latch = (latch_gain * (time >= at if node else 1.0) + offset) * growth * 1e-3
+    kick = np.where(time >= at + 0.5 * noise.KICK_WIDTH, step, 0.0)
+    if node == "lat":
+        # on the latch the kick is read just after it; later it is part of the growth
+        kick = np.where(time < at + 5e-12, kick, 0.0)
+    data = {"time": time, "v(go)": np.zeros_like(time)}
+    for name in ("int", "lat"):
+        moved = np.zeros_like(time) + (latch if name == "lat" else 0.0) + (kick if name == node else 0.0)
+        data[f"v(xcmp.{name}p)"] = 1.0 + moved / 2
+        data[f"v(xcmp.{name}n)"] = 1.0 - moved / 2
+    return data
+
+
+def test_kick_is_referred_to_the_input_through_the_latch_and_its_own_step():
+    signal, base = kicked_run(1.0), kicked_run(0.0)
+    kicked = kicked_run(0.25, "int", 0.4e-3)
+    found = noise.kick_referral(signal, base, kicked, "int", 1.0e-9)
+    # a quarter of the 1 mV run's latch difference for 0.4 mV on the integration nodes
+    assert found["referral"] == pytest.approx(0.25e-3 / 0.4e-3, rel=1e-3)
+    assert found["capacitance"] == pytest.approx(2 * noise.KICK_CHARGE / 0.4e-3, rel=1e-3)
+    halved = noise.kick_referral(signal, base, kicked_run(0.125, "int", 0.4e-3), "int", 1.0e-9)
+    assert halved["referral"] == pytest.approx(found["referral"] / 2, rel=1e-3)
+
+
+def test_kick_of_the_other_sign_in_the_latch_refers_alike_but_a_kick_the_wrong_way_fails():
+    signal, base = kicked_run(1.0), kicked_run(0.0)
+    opposite = noise.kick_referral(signal, base, kicked_run(-0.25, "lat", 2e-3), "lat", 1.0e-9)
+    assert opposite["referral"] == pytest.approx(0.25e-3 / 2e-3, rel=1e-3)
+    with pytest.raises(MeasureError):
+        noise.kick_referral(signal, base, kicked_run(0.25, "lat", -2e-3), "lat", 1.0e-9)
+    with pytest.raises(MeasureError, match="never reaches"):
+        noise.kick_referral(kicked_run(0.0), base, kicked_run(0.25, "lat", 2e-3), "lat", 1.0e-9)
+
+
+def test_reset_and_regeneration_take_kt_over_c_through_each_referral(tmp_path, monkeypatch):
+    steps = {"integration_base": (0.0, None, 0.0), "integration_reset_int": (0.25, "int", 0.4e-3),
+             "integration_reset_latch": (0.05, "lat", 2e-3), "integration_regeneration": (0.5, "lat", 2e-3)}
+
+    def run(folder, header, netlist, name, vdiff, node="int", at=0.0, charge=0.0):
+        gain, kicked, step = steps[name]
+        return kicked_run(gain, kicked, step, at)
+    monkeypatch.setattr(noise, "integration_run", run)
+    point = {"start": 1.0e-9, "decision": 1.02e-9}
+    figures = noise.reset_and_regeneration(str(tmp_path), "", "", kicked_run(1.0), point, 25.0)
+    for name, (gain, _, step) in list(steps.items())[1:]:
+        capacitance = 2 * noise.KICK_CHARGE / step
+        factor = noise.LATCH_NOISE_FACTOR if name.endswith("regeneration") else 1.0
+        expected = gain * 1e-3 / step * math.sqrt(2 * factor * KT / capacitance)
+        assert figures[name.split("_", 1)[1]]["rms"] == pytest.approx(expected, rel=1e-3)

@@ -1,6 +1,6 @@
 comparator offset: a slow input ramp up and down through the loop-clocked comparator
 
-.param vramp = 25m
+.param vramp = 40m
 * the top plates sit at 0.5645 VDD during the conversion
 .param vcm = {0.5645*vdd}
 
@@ -14,7 +14,7 @@ vpre pre 0 pwl(0 0 1n 0 1.1n {vdd})
 xprep inp pre cm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpren inn pre cm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* dac arrays, their bottoms ramp the input from -vramp to +vramp and back over 2.4 us
+* dac arrays, their bottoms ramp the input from -vramp/2 to +vramp/2 and back over 2.4 us
 xdacp inp botp sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=4096 mult=4096
 xdacn inn botn sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=4096 mult=4096
 vbotp botp0 0 pwl(0 0 1.5n 0 1.6n {-vramp/2} 50n {-vramp/2} 1.25u {vramp/2} 1.3u {vramp/2} 2.5u {-vramp/2})

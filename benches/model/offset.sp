@@ -1,53 +1,106 @@
-Rutherm model parameters: comparator offset from a slow ramp up and down through the loop-clocked comparator
-.param vramp = 3m
+Rutherm model parameters: comparator trip point on the sampler and DAC at three common modes
+* the top plates float on the dac as in a conversion and the sampler keeps the bottoms on AP and AN, which a servo
+* moves against each decision by a step that shrinks to 0.6 of itself every cycle, so the input closes on the trip
+* point; each window starts again from a smaller step at a new common mode
 .param vcm = {0.5645*vdd}
+.param dcm = 25m
+.param tcycle = 8n
+.param tdecay = {tcycle/ln(1/0.6)}
+.param t0 = 20n
+.param t1 = {t0+13*tcycle}
+.param t2 = {t1+9*tcycle}
+.param t3 = {t2+9*tcycle}
+* first step of each window, and the farthest that the servo can reach from where it starts
+.param step0 = 1m
+.param step1 = 0.1m
+.param reach0 = {step0/0.4}
+.param reach1 = {step1/0.4}
+.param high = {0.9*vdd}
+.param level0 = {high-vdd+vcm}
 
-vdd vdd 0 {vdd}
-vss vss 0 0
+vdd VDD 0 {vdd}
+vlow LOW 0 0
 
-* tops held at the common mode until 1 ns
-vcm cm0 0 {vcm}
-rcm cm0 cm 100
-vpre pre 0 pwl(0 0 1n 0 1.1n {vdd})
-xprep inp pre cm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpren inn pre cm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tops at VDD until 1 ns, bottoms on AP and AN throughout
+vsamp_top SAMP_TOP 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+vsamp SAMP 0 {vdd}
 
-* dac-sized tops, whose bottoms ramp the input from -vramp to +vramp over 300 ns and back
-xdacp inp botp sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=4096 mult=4096
-xdacn inn botn sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=4096 mult=4096
-vbotp botp0 0 pwl(0 0 1.5n 0 1.6n {-vramp/2} 30n {-vramp/2} 330n {vramp/2} 340n {vramp/2} 640n {-vramp/2})
-vbotn botn0 0 pwl(0 0 1.5n 0 1.6n {vramp/2} 30n {vramp/2} 330n {-vramp/2} 340n {-vramp/2} 640n {vramp/2})
-rbotp botp0 botp 10
-rbotn botn0 botn 10
+* AP and AN start high, fall after the tops open so that the tops sit at vcm, and step by dcm up and then down
+* in the reset phase before the second and third windows
+vlevel level 0 pwl(0 {high} 2n {high} 15n {level0} {t1-2.5n} {level0} {t1-2.1n} {level0+dcm}
++ {t2-2.5n} {level0+dcm} {t2-2.1n} {level0-dcm})
+bap ap_source 0 v = v(level)+v(x)/2
+ban an_source 0 v = v(level)-v(x)/2
+rap ap_source AP 10
+ran an_source AN 10
 
-* loop enabled from 20 ns on
-ven en0 0 pwl(0 0 20n 0 20.1n {vdd})
-ren en0 en 1k
-xdelay en rdy clk vdd vss loopdelay
-cclk clk vss 10f
-xcmp inp inn clk dec rdy vdd vss comparator
-xldp decl dec vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xldn decl dec vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-cdec dec vss 15f
-crdy rdy vss 15f
+* servo state x, in volts of AP - AN
+bservo 0 x i = 1p*(2*v(DEC)/{vdd}-1)*(time < {t0} ? 0 :
++ time < {t1} ? {reach0/tdecay}*exp(-(time-{t0})/{tdecay}) :
++ time < {t2} ? {reach1/tdecay}*exp(-(time-{t1})/{tdecay}) : {reach1/tdecay}*exp(-(time-{t2})/{tdecay}))
+cx x 0 1p
+rx x 0 1t
+
+xsampler AP AN TOPP TOPN SAMP_TOP SAMP
++ PS PU1 PU2 PU3 PU4 PU5 PU6 PU7 PB5 PB4 PB3 PB2 PB1 PB0 PL
++ NS NU1 NU2 NU3 NU4 NU5 NU6 NU7 NB5 NB4 NB3 NB2 NB1 NB0 NL VDD 0 sampler
+xcdac TOPP TOPN PS PU1 PU2 PU3 PU4 PU5 PU6 PU7 PB5 PB4 PB3 PB2 PB1 PB0 PL
++ NS NU1 NU2 NU3 NU4 NU5 NU6 NU7 NB5 NB4 NB3 NB2 NB1 NB0 NL
++ LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW SAMP VDD 0 cdac
+
+* clock through a driver like the loop delay's output, 5 ns evaluation and 3 ns reset
+vck ck0 0 pulse(0 {vdd} {t0} 100p 100p 4.9n {tcycle})
+rck ck0 ck1 1k
+xck1p ckb ck1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xck1n ckb ck1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xck2p GO ckb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xck2n GO ckb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+cgo GO 0 10f
+
+xcomparator TOPN TOPP GO DEC RDY VDD 0 comparator
+
+* logic inputs and their wires, DEC with the routed logic's pins and wire
+xldp decl DEC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xldn decl DEC 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+cdec DEC 0 46f
+xlrp rdyl RDY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlrn rdyl RDY 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+crdy RDY 0 15f
 
 .options reltol=1e-4
-.save v(inp) v(inn) v(dec) v(rdy)
-.tran 20p 640n
-.csparam vsup = {vdd}
+.save v(TOPP) v(TOPN) v(DEC) v(x)
+.tran 100p {t3}
+.csparam at0 = {t1-tcycle-50p}
+.csparam at1 = {t2-tcycle-50p}
+.csparam at2 = {t3-tcycle-50p}
+.csparam reach_first = {reach0}
+.csparam reach_next = {reach1}
 
 .control
 run
-let half = vsup/2
-let vin = v(inp)-v(inn)
+let vin = v(topn)-v(topp)
+let cm = (v(topp)+v(topn))/2
 
-* the trip point lies between the first decision for inp on the way up and the first for inn on the way down
-meas tran t_up when v(dec)=half rise=1 td=35n
-meas tran t_down when v(dec)=half fall=1 td=340n
-meas tran v_up find vin at=t_up
-meas tran v_down find vin at=t_down
-let offset = (v_up+v_down)/2
-echo comparator_offset_v = $&offset
-echo hysteresis_v = $&v_up $&v_down
+* the input that the last decision of each window saw
+meas tran trip_mid find vin at=at0
+meas tran cm_mid find cm at=at0
+meas tran trip_high find vin at=at1
+meas tran cm_high find cm at=at1
+meas tran trip_low find vin at=at2
+meas tran cm_low find cm at=at2
+meas tran x_mid find v(x) at=at0
+meas tran x_high find v(x) at=at1
+meas tran x_low find v(x) at=at2
+echo trip_v = $&trip_mid
+echo trip_v = $&trip_high
+echo trip_v = $&trip_low
+echo cm_v = $&cm_mid
+echo cm_v = $&cm_high
+echo cm_v = $&cm_low
+echo servo_v = $&x_mid
+echo servo_v = $&x_high
+echo servo_v = $&x_low
+echo servo_reach_v = $&reach_first
+echo servo_reach_v = $&reach_next
 .endc
 .end

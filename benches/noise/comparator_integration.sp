@@ -1,4 +1,4 @@
-comparator integration after go rises, 1 mV apart at the conversion common mode
+comparator integration after go rises at the conversion common mode, with a charge kick on a pair of its nodes
 
 .param vcm={0.5645*vdd}
 
@@ -7,7 +7,7 @@ vss vss 0 0
 
 * top plates stand still over one integration, so ideal sources hold them
 vcm cm 0 {vcm}
-vdiff diff 0 1m
+vdiff diff 0 $vdiff
 ep inp cm diff 0 0.5
 en inn cm diff 0 -0.5
 
@@ -22,10 +22,14 @@ cgo go vss 10f
 
 xcmp inp inn go dec rdy vdd vss comparator
 
+* equal and opposite charges on two nodes of the comparator
+ikick_p 0 xcmp.$node_p pulse(0 $current $at $width $width $width 1)
+ikick_n xcmp.$node_n 0 pulse(0 $current $at $width $width $width 1)
+
 * logic inputs and their wires
 xldp decl dec vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xldn decl dec vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-cdec dec vss 15f
+cdec dec vss 46f
 xlrp rdyl rdy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlrn rdyl rdy vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 crdy rdy vss 15f

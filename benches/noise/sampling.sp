@@ -27,7 +27,7 @@ xdac TOPP TOPN PS PU1 PU2 PU3 PU4 PU5 PU6 PU7 PB5 PB4 PB3 PB2 PB1 PB0 PL
 + CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE
 + CONV SAMP VDD 0 cdac
 xcmp TOPN TOPP GO DEC RDY VDD 0 comparator
-cw_dec DEC 0 15f
+cw_dec DEC 0 46f
 cw_rdy RDY 0 15f
 
 * test pins idle at mid supply behind their 5 kOhm legs
@@ -41,8 +41,8 @@ rsensor SNS SNSB rsensor r=10k
 cpad_sns SNS 0 0.5p
 cpad_snsb SNSB 0 0.5p
 
-* replica reference at 50 uA
-irref 0 rref_top dc 50u ac 1
+* replica reference
+irref 0 rref_top dc $reference_current ac 1
 xrref rref_top 0 0 rutherm_rref
 
 * the units of one side alone, for kT/C
