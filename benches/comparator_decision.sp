@@ -32,10 +32,10 @@ cclk clk vss 10f
 
 xcmp inp inn clk dec rdy vdd vss comparator
 
-* logic inputs and their wires
+* logic inputs and their wires: DEC with the routed logic's pins and wire (its SPEF) and 15 fF to the analog blocks
 xldp decl dec vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xldn decl dec vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-cdec dec vss 15f
+cdec dec vss 46f
 xlrp rdyl rdy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlrn rdyl rdy vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 crdy rdy vss 15f

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from measure import model_agreement, model_parameters
@@ -117,3 +118,33 @@ def test_comparator_parts_each_draw_and_measure_their_own_trip_points():
     assert deck.count("echo part_trip_v") == 9 and deck.count("echo servo_reach_v") == 2
     with pytest.raises(MeasureError):
         model_parameters.comparator_parts_deck("* header\n", "", 25)
+
+
+class FakeModel:
+    """D1 - D2 at the ideal of the nominal laws, plus an error in half codes of 1000 per V/V of common-mode slope
+    at 100 C only."""
+
+    def __init__(self, parameters):
+        self.ideal = model_agreement.ideal_differences(parameters)
+        self.slopes = []
+
+    def measure(self, run):
+        self.slopes.append(run.get("comparator_cm_slope"))
+        bow = 1000 * run.get("comparator_cm_slope", 0.0) if run["temp"] == 100 else 0.0
+        return [{"diff": round(2 * self.ideal[run["temp"]] + bow), "err": 0}]
+
+
+NOMINAL = {"r_sensor_50": 10e3, "sensor_tc1": 1.7e-3, "r_ref_50": 10e3, "ref_tc1": 5.5e-4, "ref_tc2": 1.2e-6}
+SWITCH = {t: 5.0 for t in TEMPERATURES}
+
+
+@pytest.mark.parametrize("slopes", [[1e-3, -3e-3], [-3e-3, 1e-3]])
+def test_parts_take_the_comparators_slopes_in_turn_and_the_worst_is_kept(slopes):
+    model = FakeModel(NOMINAL)
+    draws = np.zeros(9)
+    count, worst, reading = model_agreement.parts_linearity(model, NOMINAL, SWITCH, 1.8, [0.0], draws, slopes)
+    assert count == 3
+    assert model.slopes[::5] == [slopes[0], slopes[1], slopes[0]]
+    # 3 half codes at 100 C for the slope of -3e-3
+    assert worst == pytest.approx(1.5, abs=0.26) and reading == pytest.approx(worst)
+
