@@ -23,7 +23,7 @@ from model import simulate
 ROOT = linearity.ROOT
 TEMPERATURES = model_parameters.TEMPERATURES
 REFERENCE = linearity.REFERENCE
-OFFSET_STEPS = 8
+OFFSET_STEPS = 16
 
 
 def model_differences(model, parameters, r_switch, vdd, offset=None, mismatch=(0.0, 0.0, 0.0), slope=None):
@@ -54,9 +54,13 @@ def ideal_differences(parameters, mismatch=(0.0, 0.0, 0.0)):
     return ideals
 
 
-def corrected_worst(differences, ideals):
+def corrected(differences, ideals):
     points = {t: {"d_diff": differences[t], "ideal_diff": ideals[t]} for t in TEMPERATURES}
-    return max(abs(error) for error in linearity.corrected_errors(points).values())
+    return linearity.corrected_errors(points)
+
+
+def corrected_worst(differences, ideals):
+    return max(abs(error) for error in corrected(differences, ideals).values())
 
 
 def agreement(model_points, transistor_points):
@@ -76,21 +80,26 @@ def environment():
 
 
 def parts_linearity(model, parameters, r_switch, vdd, offsets, draws, slopes):
-    """Worst linearity over parts and offsets, against each part's own resistors and against the nominal laws.
+    """Worst linearity over parts and offsets, against each part's own resistors and against the nominal laws,
+    and each part's corrected error at each temperature averaged over the offsets.
 
-    Each part is three reference draws, and with slopes it takes the common-mode slope of one comparator in turn.
+    Each part is three reference draws, and it takes the common-mode slope of one comparator in turn. The offsets
+    spread across one code, so their average leaves the part's error without the phase of its quantization.
     """
     nominal_ideal = ideal_differences(parameters)
     parts = draws[: 3 * (len(draws) // 3)].reshape(-1, 3)
-    worst_part, worst_reading = 0.0, 0.0
+    worst_part, worst_reading, averages = 0.0, 0.0, []
     for index, mismatch in enumerate(parts):
         own_ideal = ideal_differences(parameters, mismatch)
-        slope = slopes[index % len(slopes)] if slopes else None
+        slope = slopes[index % len(slopes)]
+        errors = []
         for offset in offsets:
             points = model_differences(model, parameters, r_switch, vdd, offset, mismatch, slope)
             worst_part = max(worst_part, corrected_worst(points, own_ideal))
             worst_reading = max(worst_reading, corrected_worst(points, nominal_ideal))
-    return len(parts), worst_part, worst_reading
+            errors.append([corrected(points, own_ideal)[t] for t in TEMPERATURES])
+        averages.append(np.mean(errors, axis=0))
+    return len(parts), worst_part, worst_reading, np.array(averages)
 
 
 def main():
@@ -137,14 +146,16 @@ def main():
                        for offset in offsets)
     print(f"linearity_offsets_worst_lsb = {worst_offset:.4f}")
 
-    count, worst_flat, reading_flat = parts_linearity(model, parameters, r_switch, vdd, offsets, draws,
-                                                      [parameters["comparator_cm_slope"]])
-    _, worst_part, worst_reading = parts_linearity(model, parameters, r_switch, vdd, offsets, draws, slopes)
+    count, worst_flat, reading_flat, flat = parts_linearity(model, parameters, r_switch, vdd, offsets, draws,
+                                                            [parameters["comparator_cm_slope"]])
+    _, worst_part, worst_reading, sloped = parts_linearity(model, parameters, r_switch, vdd, offsets, draws, slopes)
     print(f"parts = {count}")
     print(f"linearity_parts_nominal_comparator_lsb = {worst_flat:.4f}")
     print(f"reading_parts_nominal_comparator_lsb = {reading_flat:.4f}")
     print(f"linearity_parts_worst_lsb = {worst_part:.4f}")
     print(f"reading_parts_worst_lsb = {worst_reading:.4f}")
+    # what the comparators' common-mode slopes add to each part's error after the 50 C correction
+    print(f"common_mode_error_lsb = {np.max(np.abs(sloped - flat)):.4f}")
 
 
 if __name__ == "__main__":

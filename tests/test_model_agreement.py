@@ -142,8 +142,10 @@ SWITCH = {t: 5.0 for t in TEMPERATURES}
 def test_parts_take_the_comparators_slopes_in_turn_and_the_worst_is_kept(slopes):
     model = FakeModel(NOMINAL)
     draws = np.zeros(9)
-    count, worst, reading = model_agreement.parts_linearity(model, NOMINAL, SWITCH, 1.8, [0.0], draws, slopes)
-    assert count == 3
+    count, worst, reading, averages = model_agreement.parts_linearity(model, NOMINAL, SWITCH, 1.8, [0.0], draws,
+                                                                      slopes)
+    assert count == 3 and averages.shape == (3, 5)
+    assert averages[slopes.index(-3e-3), -1] - averages[slopes.index(1e-3), -1] == pytest.approx(-2.0, abs=0.51)
     assert model.slopes[::5] == [slopes[0], slopes[1], slopes[0]]
     # 3 half codes at 100 C for the slope of -3e-3
     assert worst == pytest.approx(1.5, abs=0.26) and reading == pytest.approx(worst)
