@@ -108,9 +108,14 @@ right phase. The slow linearity run (signoff sim signoff/rutherm.toml linearity 
 of the project whose cells/rutherm_core.sp puts a voltage source in series with the comparator's positive input. The
 phase that does most harm was taken from a floor-function model of the two conversions, fitted to the five nominal
 codes of each polarity: it predicts 0.41 LSB at no offset, as measured, and at most 0.64 LSB for a shift of 0.39 code
-(0.91 LSB over all fits that match the nominal codes, at shifts of 0.43 to 0.47 code). Both shifts were run. Only the
-50 C point moved, by half a code, and the linearity stayed at 0.41 LSB; the model's worst cases were not reached.
-Before the half-code decision, a -61 uV source had taken the same run from 0.64 to 1.40 LSB.
+(0.91 LSB over all fits that match the nominal codes, at shifts of 0.43 to 0.47 code). Both shifts were run, and
+only the 50 C point moved, by half a code, so the linearity stayed at 0.41 LSB. A -61 uV source, the offset that had
+taken the same run from 0.64 to 1.40 LSB before the half-code decision, was run again on the present design
+(signoff sim signoff/rutherm.toml linearity --corner slow, commit 41cd0a7, in a copy with the source added). It
+reaches the model's 0.64 LSB: against the nominal run the 25 C point reads one code higher and the others half a
+code higher, all relative to 50 C. That is inside
+the bound that the half-code decision sets, half a code at each temperature and so one code after the 50 C
+correction, on top of the circuit's own 0.41 LSB, and far inside the row's 2 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +132,9 @@ Before the half-code decision, a -61 uV source had taken the same run from 0.64 
    * - 177 uV (0.45 code)
      - 0.41, 0.14, 0, 0.10, 0.09
      - 0.41
+   * - -61 uV
+     - 0.41, 0.64, 0, 0.10, 0.09
+     - 0.64
 
 Reset during a conversion
 -------------------------
@@ -144,6 +152,36 @@ benches/blocks/comparator_offset.sp ramps the input through the loop-clocked com
 0.5645 VDD common mode, and takes the trip point as the mean of the two input levels at which the decision turns.
 Over 24 fixed-seed mismatch samples at typical (schematic comparator) the offset is -12.9 to +6.1 mV with a sigma
 of 4.85 mV. The drawn comparator adds 15 to 38 uV of its own. D1 - D2 cancels both.
+
+Reference mismatch
+------------------
+
+The offset_spread row reads 1.74 LSB over the 24 mismatch samples of the CI run, while the kit's mismatch law for
+res_high_po (2.06 % um on the body and 6.3 % um on the head, w = 5.73 um, l = 173.13 um) gives each reference a
+sigma of 0.067 %. D1 - D2 moves by 2048 codes per unit of relative change of any one reference, so three
+independent references give 2048 x sqrt(3) x 0.067 % = 2.37 LSB. benches/blocks/reference_mismatch.sp computes
+the ideal D1 - D2 at 50 C from three replicas of the reference with the sensor at its 50 C value, and the row
+reference_spread of benches/blocks/blocks.toml takes its sigma through the same sampling as offset_spread
+(signoff sim benches/blocks/blocks.toml reference_mismatch --corner typical, commit 41cd0a7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Samples
+     - Sigma of one reference (%)
+     - Sigma of D1 - D2 (LSB)
+   * - 24
+     - 0.073
+     - 1.75
+   * - 300
+     - 0.066
+     - 2.35
+
+The 24 samples give 1.75 LSB, as the CI run does, and 300 give the law's value. The low figure is the draw of
+those 24 samples and not the circuit: in them the first and third references happen to be correlated by -0.48
+and the second and third by +0.26, where 300 samples show no correlation beyond 0.07. With one bridge added to the
+same deck, so that the draws fall on other devices, the same 24 samples give 2.96 LSB. The row holds against its
+4 LSB at the law's 2.37 LSB.
 
 Comparator and decision
 -----------------------

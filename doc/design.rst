@@ -61,7 +61,7 @@ Comparator and loop
 -------------------
 
 The comparator is a StrongARM latch with an LVT NMOS input pair (four 4 um fingers a side, 85 to 93 fF on each
-integration node, for an input noise of 0.19 mV rms at typical by the noise bench's estimate). TOPN is
+integration node, for an input noise of 0.24 mV rms at typical by the noise bench's estimate). TOPN is
 its positive input, because a trial that is too large raises TOPP. A latch holds the decision DEC until the next
 decision, and RDY rises only once DEC agrees with the side that won, so DEC is valid before and long after every RDY
 edge. The input offset has a sigma of 4.9 mV over 24 mismatch samples at typical (schematic), which D1 - D2 cancels.
@@ -156,8 +156,9 @@ VINN for the second conversion, so (D1 - D2)/2, DIFF/4, reads the differential i
 
 In simulation the logic runs in ngspice through d_cosim on Icarus. The wrapper rtl/rutherm_cosim.sv has ports of
 at most 32 bits. The co-simulation has no gate delay, so the output delay of d_cosim stands for the mapped path
-from RDY to a DAC control, which the loop bench measures (1.25 ns slow, 0.75 ns typical, 0.45 ns fast, with the
-bridges' edges adding the rest), and every logic output reaches its analog input through 1 kOhm with 0.1 ns edges.
+from RDY to a DAC control, the path that the loop bench drives through the kit's cells. It is 1.65 ns at slow,
+0.95 ns at typical and 0.6 ns at fast (benches/rutherm_logic.inc), and the input bridge's 50 ps and the output
+edges add the rest. Every logic output reaches its analog input through 1 kOhm with 0.1 ns edges.
 
 Model
 -----
@@ -166,16 +167,27 @@ model/rutherm.sv is a real-number model of the analog part (rutherm_analog) that
 rtl/rutherm_ctrl.sv. Its equations are the resistor laws of the sensor and the references, the drop of the switch
 at each bridge end, which carries both arms' current, settling as exp(-t_on/tau) with tau = 0.5 R_ref (C_p + C_DAC)
 from the level a node had when its source was connected, the DAC's charge balance with the top-plate attenuation,
-the code law of the design, and a comparator with an offset and a gaussian noise per decision. Sampling adds a
-gaussian kT/C to each side. model/simulate.py compiles it once and runs measurements with the parameters as
-plusargs.
+the code law of the design, and a comparator with an offset and a gaussian noise per decision. The offset moves
+with the top plates' common mode at each decision, by a slope about the common mode at which it was measured.
+Sampling adds a gaussian kT/C to each side. model/simulate.py compiles it once and runs measurements with the
+parameters as plusargs, and each measurement reports its codes, its length and the time between its two samplings.
 
 The model bench (measure/model_agreement.py) takes the parameters at its corner from block runs of its own in
-benches/model/: the replica reference and the sensor at the five temperatures, the series resistance of the two
-bridge switches that conduct, the capacitance on each bridge output and of the DAC's bottoms at 1 MHz, the top-plate
-attenuation, and the comparator's offset from a slow ramp up and down. It then runs the model and the whole circuit
-at 0, 25, 50, 75 and 100 C. The model also gives the records that are too long for transistors: the linearity over
-comparator offsets spread across one code, and over reference mismatch drawn from the kit's mismatch model.
+benches/model/ (measure/model_parameters.py): the replica reference and the sensor at the five temperatures, the
+series resistance of the two bridge switches that conduct, the capacitance on each bridge output and of the DAC's
+bottoms at 1 MHz, the top-plate attenuation, and the comparator's trip point and its common-mode slope. The trip
+point is found on the sampler and DAC cells, with the top plates floating as in a conversion. A servo moves AP and
+AN against each decision by a step that shrinks to 0.6 of itself every cycle, so the input closes on the trip point
+within a few microvolts, at the conversion's common mode and 25 mV above and below it. The model adds its offset to
+the input, so the offset is the negative of the trip point. The bench then runs the model and the whole circuit at
+0, 25, 50, 75 and 100 C.
+
+The model also gives the records that are too long for transistors: the linearity over comparator offsets spread
+across one code in 16 steps, and over parts. A part is three references drawn from the kit's mismatch model (48
+replicas make 16 parts) and one of eight comparators, each with its own mismatch draw, whose trip points the same
+servo finds at the three common modes on ideal sources behind the DAC's 16 pF. Averaged over the offsets, the
+difference that the comparators' slopes make to each part's error after the 50 C correction is the part-to-part
+error of the common-mode dependent offset.
 
 Noise
 -----
@@ -183,7 +195,23 @@ Noise
 ngspice has no periodic noise analysis, so the noise row is an estimate. The comparator is held at the point of its
 integration where the decision is made, with its integration and latch nodes fixed through 1 H at the levels of a
 transient, and .noise gives its input-referred density. That density over the integration window (noise bandwidth
-1/(2 t_int)) is the noise of one decision. The sampled noise comes from .noise of the network that tracks the bridge.
-The model then adds both to its conversions over 16 inputs spread across one code, 128 measurements each, and the
-rms of D1 - D2 about the ideal is the row's figure. The comparator's pair makes 99 % of its noise. The bench fails
-if the res_high_po references make no noise in .noise.
+1/(2 t_int)), weighted by the difference of two samples as far apart as D1's and D2's, is the held noise of one
+decision. Three terms that .noise at one point cannot see are added to it: the kT/C that the integration nodes and
+the latch nodes keep when their reset opens, and the latch's own noise while it regenerates, taken as kT/C on each
+latch node at the decision point. Each is referred to the input by a charge kick of 20 aC on the pair of nodes in
+the transient of one integration, at the opening of the reset or at the decision point. The latch difference that
+the kick adds is compared with that of a 1 mV input when the latter has grown to 20 mV, and the step that the kick
+makes on its nodes gives their capacitance.
+
+The sampled noise comes from .noise of the network that tracks the bridge. The model, with every parameter from the
+corner's block runs as the model bench takes them, then adds both noises to its conversions over 16 inputs spread
+across one code, 128 measurements each, and the rms of D1 - D2 about the ideal is the row's figure. The spacing of
+the two samples comes from the model's own run. The bench fails if the res_high_po references make no noise in
+.noise.
+
+At typical (noise bench, commit feed861 with the extracted comparator and sampler, the other blocks schematics) the
+held noise is 189 uV, of which the input pair makes 99 %. The reset of the integration nodes adds 25 uV, the
+reset of the latch nodes 106 uV and the regeneration 95 uV, so the comparator's noise is 238 uV rms a decision,
+and the kicks put the nodes at 117 fF (integration) and 24 fF (latch). The latch terms make 36 % of the
+comparator's noise power, more than the 10 to 15 % that had been estimated without a run, and they raise the row
+from 0.55 to 0.65 LSB.

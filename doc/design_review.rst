@@ -53,8 +53,8 @@ from the CI run of commit 38259d2, the others from the block runs.
    * - R5
      - A conversion takes about 4 CLK at slow, not 3, and the co-simulation's default delays are 1 ns.
      - Minor
-     - The bridges and the d_cosim output delay are set explicitly (0.3 ns typical, 0.7 ns slow, 0.2 ns fast);
-       the watchdog ends a conversion after 6 CLK.
+     - The bridges and the d_cosim output delay are set explicitly (0.3 ns typical, 0.7 ns slow, 0.2 ns fast,
+       now 0.95, 1.65 and 0.6 ns after L2 and L13); the watchdog ends a conversion after 6 CLK.
      - measurement_time (linearity, every corner); the watchdog cases of tests/rtl/tb_rutherm_ctrl.sv.
    * - R6
      - TON had no bounds: 0 samples an unpowered bridge and 36 or more breaks 5 us.
@@ -159,7 +159,7 @@ Review of the first whole circuit
      - The DAC settled only 0.2 to 0.5 ns before the next decision at ff, 1.62 V, 100 C and at fast, with a
        logic delay shorter than the mapped path's.
      - Serious
-     - The loop bench drives the DAC through the mapped cells (clkbuf_4, dfrtp_1, and2_1, buf_4, extracted from
+     - The loop bench drives the DAC through the mapped cells (clkbuf_16, dfrtp_1, and2_1, buf_4, extracted from
        the kit's layouts), and RDY's longer pulse leaves the DAC more time. The d_cosim output delay of the
        whole-circuit benches follows the bench's path delay.
      - loop_margin (loop, every corner, at least 0.5 ns): 2.44, 1.56 and 1.02 ns at slow, typical and fast;

@@ -235,3 +235,16 @@ Forced net seen inside the logic
    Forcing a bench net on one output of the logic also forced the net inside it, because Icarus merges the nets of
    a port, so forcing SAMP_TOP made SAMP unknown too. The reset bench's unit test checks that the forced output is
    named among the unknown ones rather than that it is the only one.
+
+Comparator offset of the wrong sign in the model
+   The model bench handed the model the comparator's trip point as its offset. The model adds its offset to the
+   comparator's input, so it decided as if the trip point were mirrored about zero. The trip point of the nominal
+   comparator is tens of microvolts, a tenth of a code, and the linearity over offsets covers a whole code, so no
+   figure moved visibly. The bench now hands over the negative of the trip point (tests/test_model_agreement.py).
+
+Worst offset phase missed by eight steps
+   With eight comparator offsets across one code, the model bench read 0.45 LSB of linearity over offsets at
+   typical, as for the nominal circuit. With the trip point found by the servo on the cells, the same sweep starts
+   at another offset and read 0.95 LSB: one step fell where only the 50 C point moves by half a code, the case that
+   the slow linearity run with -61 uV shows on the transistors (doc/block_runs.rst). The steps were too coarse to
+   be sure of finding that phase, so the sweep now has 16.

@@ -143,14 +143,14 @@ def comparator_parts_deck(header, netlist, temperature, count=COMPARATOR_PARTS):
     conversion common mode and 25 mV above and below it.
 
     The inputs are ideal sources behind 100 Ohm on 16 pF, the DAC's capacitance, and the windows are those of
-    benches/model/offset.sp with a first step of 8 mV, which reaches the 3 sigma offset of 15 mV.
+    benches/model/offset.sp with a first step of 12 mV, which reaches 30 mV, over 4 sigma of the offset.
     """
     lines = ["Rutherm model parameters: trip points of mismatched comparators at three common modes",
              mismatched(header), f".temp {temperature}", netlist,
              ".param vcm = {0.5645*vdd}", ".param dcm = 25m", ".param tcycle = 8n",
-             ".param tdecay = {tcycle/ln(1/0.6)}", ".param t0 = 20n", ".param t1 = {t0+16*tcycle}",
+             ".param tdecay = {tcycle/ln(1/0.6)}", ".param t0 = 20n", ".param t1 = {t0+18*tcycle}",
              ".param t2 = {t1+10*tcycle}", ".param t3 = {t2+10*tcycle}",
-             ".param reach0 = {8m/0.4}", ".param reach1 = {0.25m/0.4}",
+             ".param reach0 = {12m/0.4}", ".param reach1 = {0.25m/0.4}",
              "vdd vdd 0 {vdd}",
              "vlevel level 0 pwl(0 {vcm} {t1-2.5n} {vcm} {t1-2.1n} {vcm+dcm} {t2-2.5n} {vcm+dcm} {t2-2.1n} {vcm-dcm})",
              "brate rate 0 v = time < {t0} ? 0 : time < {t1} ? {reach0/tdecay}*exp(-(time-{t0})/{tdecay}) :",
