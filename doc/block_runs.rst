@@ -148,10 +148,14 @@ low, exactly the codes of a measurement without the reset, so the reset is not r
 Comparator offset
 -----------------
 
-benches/blocks/comparator_offset.sp ramps the input through the loop-clocked comparator up and then down, at
-0.5645 VDD common mode, and takes the trip point as the mean of the two input levels at which the decision turns.
-Over 24 fixed-seed mismatch samples at typical (schematic comparator) the offset is -12.9 to +6.1 mV with a sigma
-of 4.85 mV. The drawn comparator adds 15 to 38 uV of its own. D1 - D2 cancels both.
+benches/blocks/comparator_offset.sp ramps the input through the loop-clocked comparator from -20 to +20 mV and back,
+at 0.5645 VDD common mode, and takes the trip point as the mean of the two input levels at which the decision
+turns. The row comparator_offset_spread of benches/blocks/blocks.toml takes its sigma over 24 fixed-seed mismatch
+samples of the extracted comparator at typical (signoff sim benches/blocks/blocks.toml comparator_offset --corner
+typical --samples 24, commit 41cd0a7): the offset is -16.4 to +13.9 mV with a sigma of 6.81 mV. Three of the 24
+lie beyond +/-12.5 mV, the reach of the ramp before, so the earlier 4.85 mV (schematic, 24 samples) read low. The
+drawn comparator without mismatch trips at +62 uV by the ramp, whose steps are 0.17 mV, and at +10 uV by the
+model bench's servo. D1 - D2 cancels all of it.
 
 Reference mismatch
 ------------------
@@ -242,6 +246,11 @@ bench at 0.5645 VDD with the loop delay (decision.sp).
      - 1.01
 
 Every decision was correct, including 0.1 mV straight after a 10 mV decision of the other sign.
+
+The comparator configuration's decision bench (benches/comparator_decision.sp) now loads DEC with the routed
+logic's 46 fF, as the whole-circuit decision bench does. signoff run signoff/comparator.toml on commit 41cd0a7
+passed DRC, LVS and its row with the extracted comparator: the slower of the two decisions at 1 mV takes 1.36,
+2.15 and 0.97 ns at typical, slow and fast, against 1.28, 2.04 and 0.90 ns with the 15 fF before.
 
 Loop delay and loop margin
 --------------------------

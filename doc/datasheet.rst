@@ -352,17 +352,31 @@ figures are in the README.
      - extracted
      - sampler_tau
 
+The offset_spread row's 1.74 LSB is the sigma of 24 samples. The kit's mismatch law for res_high_po gives each
+reference a sigma of 0.067 %, and D1 - D2 moves by 2048 codes per unit of relative change of any of the three, so
+the spread to expect is 2048 x sqrt(3) x 0.067 % = 2.37 LSB before trim. The references alone, drawn by the same 24
+samples, give 1.75 LSB and by 300 samples 2.35 LSB (doc/block_runs.rst, Reference mismatch), so the low figure is
+the draw of those 24 samples. A part's one-point correction must cover the 2.37 LSB sigma.
+
 Linearity of a part
 -------------------
 
-The linearity row is held on the nominal circuit. The model bench (typical corner, CI run of commit abe1a90) also
-runs the model, with its parameters from that corner's block runs, over what differs from part to part. With the
-comparator offset spread across one code in eight steps, the worst linearity after the 50 C correction is
-0.45 LSB, as for the nominal circuit. Over 16 parts whose three references carry the kit's mismatch (0.075 %
-sigma for one reference, drawn from 48 replicas), at each of those offsets, the worst is 0.70 LSB against each
-part's own resistors, and 0.70 LSB when every part is read against the nominal resistor laws after its own 50 C
-correction. The half-code decision keeps the quantization of D1 - D2 within half a code for every offset, which
-makes up most of these figures.
+The linearity row is held on the nominal circuit. The model bench also runs the model, with its parameters from
+the corner's block runs, over what differs from part to part. The figures below are from the model bench at
+typical on commit 75b9111 (signoff sim, comparator and sampler extracted). With the comparator offset spread across
+one code in 16 steps, the worst linearity after the 50 C correction is 0.95 LSB, against 0.45 LSB at the nominal
+offset: at the worst phase only the 50 C point moves, by half a code. The slow linearity run with -61 uV at the
+comparator input shows such a phase on the transistors (0.64 LSB against 0.41 LSB). The half-code decision keeps the quantization of D1 - D2 within half a code at each
+temperature, so one code after the correction, and that makes up most of these figures.
+
+The comparator's offset also moves with the common mode of its inputs, which differs between the last decisions
+of D1 and of D2 by the one-sided bridge signal, so part of the offset stays in D1 - D2 with opposite signs at 0 and
+100 C. Eight comparators with the kit's mismatch give slopes of -4.5 to +2.4 uV per mV of common mode (sigma
+2.3 uV per mV). Over 16 parts, each with three references drawn from the kit's mismatch and one of those slopes,
+the slopes change a part's error after the 50 C correction by up to 0.28 LSB, averaged over the offset phases. The
+one-point correction does not remove this error, which acts as a gain error, and a two-point correction would
+remove most of it. With the quantization at every phase the worst linearity over the parts is 0.96 LSB against each
+part's own resistors and 0.95 LSB against the nominal resistor laws, the same as without the slopes.
 
 Reading a temperature
 ---------------------

@@ -64,7 +64,8 @@ The comparator is a StrongARM latch with an LVT NMOS input pair (four 4 um finge
 integration node, for an input noise of 0.24 mV rms at typical by the noise bench's estimate). TOPN is
 its positive input, because a trial that is too large raises TOPP. A latch holds the decision DEC until the next
 decision, and RDY rises only once DEC agrees with the side that won, so DEC is valid before and long after every RDY
-edge. The input offset has a sigma of 4.9 mV over 24 mismatch samples at typical (schematic), which D1 - D2 cancels.
+edge. The input offset has a sigma of 6.8 mV over 24 mismatch samples of the extracted comparator at typical
+(doc/block_runs.rst), which D1 - D2 cancels.
 
 The loop delay cell makes the comparator clock GO from RDY and the logic's CMP_EN. GO falls only once a copy of RDY
 delayed by two long-channel inverters has risen, so RDY, which clocks the SAR register, stays high for 1.0 ns (fast)

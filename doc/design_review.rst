@@ -244,3 +244,91 @@ Review of the first whole circuit
      - Comments rewritten as labels with notes only on unusual sizes (the comparator, the DAC and the loop delay
        first), whole-word result names (d1, d2, diff), and units with minimum or maximum in the README.
      - Reading the files.
+
+Review of the specification as built
+------------------------------------
+
+Findings S3, S4 and S7 to S13 come from the review of the landed design against checks that its rows never
+name. Figures of these rows are from the runs of commits feed861 to 75b9111 named in each, with the extracted comparator and
+sampler and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S3
+     - The noise bench took the spacing of D1's and D2's samples as 27/16 us, which holds only at TON = 0 and
+       16 MHz, and kept the sampling deck's 50 uA reference current as a number of its own.
+     - Minor
+     - The model reports the time between the two samplings of every measurement, and the noise bench takes the
+       spacing from a noise-free model run with the corner's parameters. The reference current is written into
+       the sampling deck from the constant that reads it back.
+     - tests/test_model.py (the spacing grows by 15 CLK from TON = -8 to +7 and is 27 CLK at TON = 0); the
+       noise bench at typical (1.75 us).
+   * - S4
+     - The noise model ran with the corner's VDD and DAC capacitance only, without the latch's regeneration noise
+       and the reset kT/C of the comparator's nodes, and the offset deck used bare transistors and MIM capacitors.
+     - Minor
+     - The noise bench runs the model bench's block decks at its corner and gives the model every parameter. The
+       kT/C of the integration and latch nodes at the opening of their reset and the latch's noise while it
+       regenerates are referred to the input by charge kicks in the transient of one integration and added to the
+       held .noise. The offset deck closes a servo on the trip point through the sampler and DAC cells.
+     - tests/test_noise.py (kick referral, a halved response and a kick of the wrong sign) and
+       tests/test_model_agreement.py (trip points, a servo at its reach); the noise bench at typical: 25, 106 and
+       95 uV for the three terms, 238 uV a decision in all, and the row at 0.65 LSB against 0.55 without them.
+   * - S7
+     - doc/block_runs.rst said that the slow linearity run at the worst comparator-offset phase was not reached.
+     - Minor
+     - The slow linearity was run with -61 uV at the comparator input and recorded: 0.64 LSB against 0.41 LSB
+       nominal, inside the half-code bound. The model bench's offset sweep, which had missed that phase with
+       eight steps, has 16.
+     - The run in doc/block_runs.rst (Linearity with a comparator offset).
+   * - S8
+     - linearity.run_temperature, noise.run_deck and model_agreement.run_deck each wrote and ran their own deck
+       and read errors three ways, one of them on the exit status alone.
+     - Minor
+     - measure/deck.py composes and runs every deck that a script runs itself and fails on a non-zero exit, an
+       error line, a failed measure or an aborted analysis. read_wrdata reads the noise spectra too, with the
+       scale's name and order as arguments.
+     - tests/test_deck.py (failing and garbled logs without ngspice, and a failed measure with it); the noise,
+       model and linearity benches at typical.
+   * - S9
+     - The comparator's offset moves with common mode, by -3.4 to +3.6 uV per mV over six samples of the
+       extracted comparator, and the common mode of the last decisions differs between D1 and D2, so part of the
+       offset stays in D1 - D2 with opposite signs at 0 and 100 C. No row saw it.
+     - Minor
+     - The model's offset follows the top plates' common mode. The model bench measures the slope on the nominal
+       comparator and on eight mismatched ones at three common modes, and every part of its linearity over parts
+       takes one of them. The datasheet states the error that the slopes leave after the 50 C correction.
+     - tests/test_model.py (a doubled or negated slope moves the codes) and tests/test_model_agreement.py; the
+       model bench at typical: slopes of -4.5 to +2.4 uV per mV over eight comparators, and up to 0.28 LSB
+       after the correction.
+   * - S10
+     - The datasheet gave the offset spread as the 1.74 LSB of 24 samples, while the kit's mismatch law for the
+       three references gives about 2.4 LSB.
+     - Minor
+     - The datasheet gives 2.37 LSB from the law beside the sampled figure. The references alone through the same
+       24 samples give 1.75 LSB and through 300 give 2.35 LSB, so the low figure is the draw of those samples.
+     - The reference_spread row of benches/blocks/blocks.toml at 24 and 300 samples (doc/block_runs.rst).
+   * - S11
+     - The comparator offset bench ramped only +/-12.5 mV, about 2.5 sigma.
+     - Minor
+     - The ramp runs from -20 to +20 mV, and a row of benches/blocks/blocks.toml takes the sigma over 24 samples.
+     - The 24-sample run on the extracted comparator: -16.4 to +13.9 mV, sigma 6.81 mV, three samples beyond the
+       old ramp (doc/block_runs.rst).
+   * - S12
+     - The comparator configuration's decision bench loaded DEC with 15 fF against the routed logic's 46 to 48 fF.
+     - Minor
+     - DEC carries 46 fF there, as in the whole-circuit decision bench, and in the noise and offset decks.
+     - signoff run signoff/comparator.toml: decision_time 1.36, 2.15 and 0.97 ns at typical, slow and fast.
+   * - S13
+     - The design description gave the co-simulation's output delay as 1.25, 0.75 and 0.45 ns and L2 named
+       clkbuf_4 for the loop bench's clock buffer.
+     - Minor
+     - The documents give the benches' 1.65, 0.95 and 0.6 ns at slow, typical and fast and clkbuf_16.
+     - Reading benches/rutherm_logic.inc and benches/loop.sp against doc/design.rst and this table.
