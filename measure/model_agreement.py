@@ -118,7 +118,8 @@ def main():
     print(f"reference_fit_residual = {residual:.3g}")
     draws = model_parameters.reference_draws(folder, header, netlist, temperature)
     print(f"reference_mismatch_sigma = {np.std(draws, ddof=1):.4g}")
-    comparators = model_parameters.comparator_parts(folder, header, netlist, temperature)
+    comparators = model_parameters.comparator_parts(folder, header, netlist, temperature,
+                                                    parameters["comparator_cm"])
     for part in comparators:
         print(f"part_offset_mv = {part['comparator_offset'] * 1e3:.4f}")
         print(f"part_cm_slope_uv_per_mv = {part['comparator_cm_slope'] * 1e3:.4f}")

@@ -138,16 +138,16 @@ def reference_draws(folder, header, netlist, temperature):
     return relative
 
 
-def comparator_parts_deck(header, netlist, temperature, count=COMPARATOR_PARTS):
-    """Comparators with the kit's mismatch, each its own draw, each closing a servo on its own trip point at the
-    conversion common mode and 25 mV above and below it.
+def comparator_parts_deck(header, netlist, temperature, common_mode, count=COMPARATOR_PARTS):
+    """Comparators with the kit's mismatch, each its own draw, each closing a servo on its own trip point at
+    common_mode (V), the one that the offset deck found on the cells, and 25 mV above and below it.
 
     The inputs are ideal sources behind 100 Ohm on 16 pF, the DAC's capacitance, and the windows are those of
     benches/model/offset.sp with a first step of 12 mV, which reaches 30 mV, over 4 sigma of the offset.
     """
     lines = ["Rutherm model parameters: trip points of mismatched comparators at three common modes",
              mismatched(header), f".temp {temperature}", netlist,
-             ".param vcm = {0.5645*vdd}", ".param dcm = 25m", ".param tcycle = 8n",
+             f".param vcm = {common_mode:.6g}", ".param dcm = 25m", ".param tcycle = 8n",
              ".param tdecay = {tcycle/ln(1/0.6)}", ".param t0 = 20n", ".param t1 = {t0+18*tcycle}",
              ".param t2 = {t1+10*tcycle}", ".param t3 = {t2+10*tcycle}",
              ".param reach0 = {12m/0.4}", ".param reach1 = {0.25m/0.4}",
@@ -185,10 +185,10 @@ def comparator_parts_deck(header, netlist, temperature, count=COMPARATOR_PARTS):
     return "\n".join(lines)
 
 
-def comparator_parts(folder, header, netlist, temperature, count=COMPARATOR_PARTS):
+def comparator_parts(folder, header, netlist, temperature, common_mode, count=COMPARATOR_PARTS):
     """Offset and common-mode slope of each mismatched comparator, in the model's sign."""
-    text = deck.run(os.path.join(folder, "comparator_parts"), comparator_parts_deck(header, netlist, temperature, count),
-                    "comparator_parts")
+    text = deck.run(os.path.join(folder, "comparator_parts"),
+                    comparator_parts_deck(header, netlist, temperature, common_mode, count), "comparator_parts")
     values = echoed(text, {"part_trip_v": 3 * count, "part_cm_v": 3 * count, "part_servo_v": 3 * count,
                            "servo_reach_v": 2})
     parts = []

@@ -112,12 +112,13 @@ def test_switch_resistance_is_interpolated_inside_the_run_only():
 
 
 def test_comparator_parts_each_draw_and_measure_their_own_trip_points():
-    deck = model_parameters.comparator_parts_deck(".param MC_MM_SWITCH=0\n", "* cells", 25, count=3)
+    deck = model_parameters.comparator_parts_deck(".param MC_MM_SWITCH=0\n", "* cells", 25, 1.0246, count=3)
+    assert ".param vcm = 1.0246" in deck
     assert ".param MC_MM_SWITCH=1" in deck
     assert sum(line.endswith(" comparator") for line in deck.splitlines()) == 3
     assert deck.count("echo part_trip_v") == 9 and deck.count("echo servo_reach_v") == 2
     with pytest.raises(MeasureError):
-        model_parameters.comparator_parts_deck("* header\n", "", 25)
+        model_parameters.comparator_parts_deck("* header\n", "", 25, 1.0)
 
 
 class FakeModel:
