@@ -32,13 +32,13 @@ WINDOW_START = 0.01
 WHITE_BAND = (1e8, 1e9)
 # a reference within this factor of 4kTR is taken as noisy
 RESISTOR_TOLERANCE = 2.0
-# kicks: the charge on each node of a pair, and the latch difference of the 1 mV run at which they are compared
+# input of the integration run, and the kicks that are compared with it at that latch difference
 SIGNAL = 1e-3
 KICK_CHARGE = 20e-18
 KICK_WIDTH = 2e-12
 LATCH_OBSERVED = 20e-3
-# regeneration: thermal noise of the cross-coupled devices, gm times this factor, which integrates to this factor
-# times kT/C on each latch node by the start of regeneration
+# the cross-coupled devices' thermal noise, 4kT gm times this factor, integrates over the regeneration to this
+# factor times kT/C on each latch node
 LATCH_NOISE_FACTOR = 1.0
 # model runs: inputs over one code of D1 - D2, measurements at each, from fixed seeds
 INPUTS = 16
