@@ -363,7 +363,7 @@ Linearity of a part
 
 The linearity row is held on the nominal circuit. The model bench also runs the model, with its parameters from
 the corner's block runs, over what differs from part to part. The figures below are from the model bench at
-typical on commit 75b9111 (signoff sim, comparator and sampler extracted). With the comparator offset spread across
+typical on commit b2dbd82 (signoff sim, comparator and sampler extracted). With the comparator offset spread across
 one code in 16 steps, the worst linearity after the 50 C correction is 0.95 LSB, against 0.45 LSB at the nominal
 offset: at the worst phase only the 50 C point moves, by half a code. The slow linearity run with -61 uV at the
 comparator input shows such a phase on the transistors (0.64 LSB against 0.41 LSB). The half-code decision keeps the quantization of D1 - D2 within half a code at each
@@ -371,9 +371,9 @@ temperature, so one code after the correction, and that makes up most of these f
 
 The comparator's offset also moves with the common mode of its inputs, which differs between the last decisions
 of D1 and of D2 by the one-sided bridge signal, so part of the offset stays in D1 - D2 with opposite signs at 0 and
-100 C. Eight comparators with the kit's mismatch give slopes of -4.5 to +2.4 uV per mV of common mode (sigma
-2.3 uV per mV). Over 16 parts, each with three references drawn from the kit's mismatch and one of those slopes,
-the slopes change a part's error after the 50 C correction by up to 0.28 LSB, averaged over the offset phases. The
+100 C. Eight comparators with the kit's mismatch give slopes of -4.9 to +2.6 uV per mV of common mode (sigma
+2.4 uV per mV). Over 16 parts, each with three references drawn from the kit's mismatch and one of those slopes,
+the slopes change a part's error after the 50 C correction by up to 0.34 LSB, averaged over the offset phases. The
 one-point correction does not remove this error, which acts as a gain error, and a two-point correction would
 remove most of it. With the quantization at every phase the worst linearity over the parts is 0.96 LSB against each
 part's own resistors and 0.95 LSB against the nominal resistor laws, the same as without the slopes.

@@ -249,7 +249,7 @@ Review of the specification as built
 ------------------------------------
 
 Findings S3, S4 and S7 to S13 come from the review of the landed design against checks that its rows never
-name. Figures of these rows are from the runs of commits feed861 to 75b9111 named in each, with the extracted comparator and
+name. Figures of these rows are from the runs of commits feed861 to b2dbd82 named in each, with the extracted comparator and
 sampler and the other blocks as schematics.
 
 .. list-table::
@@ -306,7 +306,7 @@ sampler and the other blocks as schematics.
        comparator and on eight mismatched ones at three common modes, and every part of its linearity over parts
        takes one of them. The datasheet states the error that the slopes leave after the 50 C correction.
      - tests/test_model.py (a doubled or negated slope moves the codes) and tests/test_model_agreement.py; the
-       model bench at typical: slopes of -4.5 to +2.4 uV per mV over eight comparators, and up to 0.28 LSB
+       model bench at typical: slopes of -4.9 to +2.6 uV per mV over eight comparators, and up to 0.34 LSB
        after the correction.
    * - S10
      - The datasheet gave the offset spread as the 1.74 LSB of 24 samples, while the kit's mismatch law for the
