@@ -83,7 +83,7 @@ xout6 u6 0 0 VDD VDD DAC_U6 sky130_fd_sc_hd__buf_4
 cw_u5 DAC_U5 0 20f
 cw_u6 DAC_U6 0 20f
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 .save v(vdd) v(cmp_en) v(rdy) v(go) v(dac_u5) v(topp) v(topn)
 .tran 0.5n 240n
 

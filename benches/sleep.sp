@@ -6,7 +6,7 @@ Rutherm sleep: supply current after reset, clock stopped, no measurement
 .param test_level = 0
 .param treset = 1
 .param tagain = 2
-.options interp
+.options interp klu
 
 * test pins tied off to VSS, as in the field
 rvinp VINP 0 5k

@@ -6,7 +6,7 @@ Rutherm test mode: one double-sided measurement of a differential input, each le
 .param test_level = 1
 .param treset = 1
 .param tagain = 2
-.options reltol=1e-3
+.options reltol=1e-3 klu
 
 * differential input about mid supply, stepped in with 1 ns edges before START
 vtest_p test_p 0 pwl(0 {vdd/2} 20n {vdd/2} 21n {vdd/2+vdiff/2})
