@@ -14,20 +14,20 @@ build/rtl/rutherm_cosim: rtl/rutherm_ctrl.sv rtl/rutherm_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# the logic mapped to sky130_fd_sc_hd at typical, for the checks of its mapped registers
+# the logic mapped to sky130_fd_sc_hd at typical with the kit clock gates, for the checks of its mapped registers
 LIBERTY_TYPICAL = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 build/rtl/rutherm_ctrl_mapped.v: rtl/rutherm_ctrl.sv
 	mkdir -p build/rtl
 	cd build/rtl && TMPDIR=/tmp $(YOSYS) -q -p "read_liberty -lib $(LIBERTY_TYPICAL); \
-	  read_slang ../../rtl/rutherm_ctrl.sv; synth -top rutherm_ctrl; dfflibmap -liberty $(LIBERTY_TYPICAL); \
+	  read_slang -D RUTHERM_KIT_CLOCK_GATE ../../rtl/rutherm_ctrl.sv; synth -top rutherm_ctrl; dfflibmap -liberty $(LIBERTY_TYPICAL); \
 	  abc -liberty $(LIBERTY_TYPICAL) -dont_use *lpflow* -dont_use *probe*; opt_clean; \
 	  write_verilog -noattr rutherm_ctrl_mapped.v.tmp"
 	mv $@.tmp $@
 
 # the logic through the OpenROAD flow into build/flow: the routed netlist and SPEF that the flow, conversion and
 # sleep benches read; a changed source routes it again from the start
-FLOW_SOURCES = rtl/rutherm_ctrl.sv flow/config.mk flow/constraint.sdc flow/run.sh
+FLOW_SOURCES = rtl/rutherm_ctrl.sv flow/config.mk flow/constraint.sdc flow/cts.tcl flow/run.sh
 
 flow: build/flow/sources.sha256
 

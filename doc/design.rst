@@ -155,6 +155,58 @@ eleventh the half unit. It takes RDY only while CMP_EN is high. A watchdog ends 
 bits it has and sets ERR, which is read with DONE. In test mode the bridge stays off and the mux crosses VINP and
 VINN for the second conversion, so (D1 - D2)/2, DIFF/4, reads the differential input.
 
+Most CLK registers change only once or twice in a measurement, so they are clocked through the kit's integrated
+clock gate, sky130_fd_sc_hd__dlclkp_1, whose enable is latched while CLK is low. The count and the two synchronisers
+run on CLK itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Registers
+     - Edges passed
+   * - sequencer_gate
+     - state, polarity, MUX_TEST, the busy and timeout flags, ENDA_HI, ENDB_HI, MUX_SWAP, SAMP_TOP, CONV, the
+       comparator request, and on the falling edge the late SAMP and the CMP_EN arming
+     - all but those in IDLE before the request is seen, in TRACK while the count is above 0, and in CONVERT
+       before SAR done is seen and before the watchdog's last cycle
+   * - settings_gate
+     - TEST and TON
+     - the edge that takes START
+   * - first_copy_gate
+     - D1 and its half-code bit
+     - COPY of the first conversion
+   * - second_copy_gate
+     - D2 and DIFF
+     - COPY of the second conversion
+   * - finish_gate
+     - DONE and ERR
+     - FINISH
+
+Where the sequencer's clock is held, each of its registers would only have reloaded its own value, so the ports see
+the same sequence. The RTL holds the gate as the module rutherm_clock_gate. The flow and make rtl define
+RUTHERM_KIT_CLOCK_GATE and get the kit cell, while Icarus, d_cosim and the unit tests get the same function as a
+latch and an AND. OpenSTA propagates CLK through the gates, so every gated register is timed as a CLK register.
+
+The flow builds the RDY tree first with the stock clkbuf_16 root and two leaves (flow/cts.tcl), which the loop and
+decision decks model, and then the CLK tree from clkbuf_2 cells without dummy loads. In the conversion run at
+typical (signoff sim, routed netlist with its SPEF, OpenSTA report_power over the replay) the logic takes the
+energy below per measurement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Energy (pJ)
+   * - Clock network (CLK tree 34.6, RDY tree 18.8, clock gates 10.8)
+     - 64.5
+   * - Registers
+     - 66.0
+   * - Combinational
+     - 52.1
+   * - Total
+     - 182.6
+
 In simulation the logic runs in ngspice through d_cosim on Icarus. The wrapper rtl/rutherm_cosim.sv has ports of
 at most 32 bits. The co-simulation has no gate delay, so the output delay of d_cosim stands for the mapped path
 from RDY to a DAC control, the path that the loop bench drives through the kit's cells. It is 1.65 ns at slow,

@@ -144,6 +144,19 @@ Port buffers of the flow
    The stock flow buffered every port with clkdlybuf4s15_1, a delay cell, which cost 0.59 ns at slow on each DAC
    path. The flow now names buf_4 for its port buffers.
 
+Logic energy at the row's limit
+   Counted from the routed netlist, the logic took 0.469 nJ of the typical measurement (0.214 nJ clock network,
+   0.200 nJ registers), which left the energy row at 1.484 nJ against 1.5. The flow's CLK tree was eleven clkbuf_16
+   cells, two of them dummy loads, and 69 CLK flip-flops were clocked on every edge although most of them load once
+   or twice. The results, the settings, DONE and ERR and the sequencer are now clocked through dlclkp_1 gates, and
+   the CLK tree is built from clkbuf_2 cells. The same conversion run at typical gives 0.183 nJ (0.065 nJ clock
+   network) and 1.198 nJ in all.
+
+Second clock tree call refused
+   Building the RDY tree with clkbuf_16 and then the CLK tree with smaller buffers in one session stopped the
+   second clock_tree_synthesis with CTS-0065 (normalized LUT values out of range), because the first call's buffer
+   settings were still in force. flow/cts.tcl now clears them with reset_cts_config after the RDY tree.
+
 Timing exceptions that emptied a report
    A crossing exception written from the RDY clock silently removed OpenSTA's pulse-width checks of RDY, and a
    derate given without its delay types also derated Liberty's checks, cutting the minimum pulse by 5 %. The

@@ -18,3 +18,14 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # the stock choice of port buffer is a delay cell, clkdlybuf4s15_1
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
+
+# the clock gates of rtl/rutherm_ctrl.sv become the kit's sky130_fd_sc_hd__dlclkp_1
+export VERILOG_DEFINES = -D RUTHERM_KIT_CLOCK_GATE
+
+# clock trees
+# flow/cts.tcl builds RDY's tree first with the stock clkbuf_16, which the loop and decision decks model. CLK then
+# drives only the clock gates, the count and the synchronisers, so its tree takes small buffers and no dummy loads
+export PRE_CTS_TCL = $(flow_dir)/cts.tcl
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk -dont_use_dummy_load \
+  -buf_list {sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} \
+  -root_buf sky130_fd_sc_hd__clkbuf_2

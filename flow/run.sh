@@ -14,4 +14,4 @@ make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$w
 
 # the digest of the sources that the build read, which the benches compare with the sources they see
 cd "$root"
-sha256sum rtl/rutherm_ctrl.sv flow/config.mk flow/constraint.sdc > "$work/sources.sha256"
+sha256sum rtl/rutherm_ctrl.sv flow/config.mk flow/constraint.sdc flow/cts.tcl > "$work/sources.sha256"

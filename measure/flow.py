@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN = "rutherm_ctrl"
 WORK = ROOT / "build" / "flow"
 # files that the flow build reads, whose digest it records
-SOURCES = ("rtl/rutherm_ctrl.sv", "flow/config.mk", "flow/constraint.sdc")
+SOURCES = ("rtl/rutherm_ctrl.sv", "flow/config.mk", "flow/constraint.sdc", "flow/cts.tcl")
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 
 # each Liberty corner of the kit with the analog condition that it stands for: the specification's supply and

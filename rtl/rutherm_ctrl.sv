@@ -59,6 +59,13 @@ module rutherm_ctrl (
   logic       loop_request;
   logic       loop_armed;
   logic       samp_late;
+  logic       sequencer_hold;
+
+  logic       sequencer_clk;
+  logic       settings_clk;
+  logic       first_copy_clk;
+  logic       second_copy_clk;
+  logic       finish_clk;
 
   logic       request;
   logic       request_clear_n;
@@ -161,29 +168,46 @@ module rutherm_ctrl (
 
   assign bridge_next = (state_next == TRACK || state_next == SAMPLE) && !test_next;
 
+  // clock gates
+  // while the sequencer waits, tracks or converts, only the count moves and its other registers would reload
+  // their own values, so their clock is stopped
+  assign sequencer_hold = (state == IDLE && !request_seen) ||
+                          (state == TRACK && count != 5'd0) ||
+                          (state == CONVERT && !conversion_seen && count != WATCHDOG - 5'd1);
+
+  rutherm_clock_gate sequencer_gate (.clk(clk), .enable(!sequencer_hold), .gated(sequencer_clk));
+  rutherm_clock_gate settings_gate (.clk(clk), .enable(taken), .gated(settings_clk));
+  rutherm_clock_gate first_copy_gate (.clk(clk), .enable(state == COPY && !polarity), .gated(first_copy_clk));
+  rutherm_clock_gate second_copy_gate (.clk(clk), .enable(state == COPY && polarity), .gated(second_copy_clk));
+  rutherm_clock_gate finish_gate (.clk(clk), .enable(state == FINISH), .gated(finish_clk));
+
   always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      count <= 5'd0;
+    else
+      count <= count_next;
+
+  always_ff @(posedge sequencer_clk or negedge rst_n)
     if (!rst_n) begin
       state    <= IDLE;
-      count    <= 5'd0;
       polarity <= 1'b0;
       mux_test <= 1'b0;
     end else begin
       state    <= state_next;
-      count    <= count_next;
       polarity <= polarity_next;
       mux_test <= test_next;
     end
 
   // TEST and TON are sampled once, into this register alone, so that no two flip-flops
   // can take different values of an input that changes on the edge
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge settings_clk or negedge rst_n)
     if (!rst_n)
       settings <= 5'd0;
-    else if (taken)
+    else
       settings <= {test, ton};
 
   // measurement flags
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge sequencer_clk or negedge rst_n)
     if (!rst_n) begin
       busy      <= 1'b0;
       timed_out <= 1'b0;
@@ -199,7 +223,7 @@ module rutherm_ctrl (
     end
 
   // analog controls, registered so that they never glitch
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge sequencer_clk or negedge rst_n)
     if (!rst_n) begin
       enda_hi      <= 1'b0;
       endb_hi      <= 1'b0;
@@ -217,7 +241,8 @@ module rutherm_ctrl (
     end
 
   // half-cycle steps on the falling edge
-  always_ff @(negedge clk or negedge rst_n)
+  // the gated clock falls only after a rising edge that it passed, and the registers followed here change on no other
+  always_ff @(negedge sequencer_clk or negedge rst_n)
     if (!rst_n) begin
       samp_late  <= 1'b1;
       loop_armed <= 1'b0;
@@ -232,11 +257,11 @@ module rutherm_ctrl (
   // done and err are cleared by the request itself, at the START edge
   assign done_clear_n = rst_n & ~request;
 
-  always_ff @(posedge clk or negedge done_clear_n)
+  always_ff @(posedge finish_clk or negedge done_clear_n)
     if (!done_clear_n) begin
       done <= 1'b0;
       err  <= 1'b0;
-    end else if (state == FINISH) begin
+    end else begin
       done <= 1'b1;
       err  <= timed_out;
     end
@@ -307,20 +332,42 @@ module rutherm_ctrl (
   assign dac_lsb  = conv & trial_fine[1];
   assign dac_half = conv & trial_fine[0];
 
-  // results, loaded only when written
-  always_ff @(posedge clk or negedge rst_n)
+  // results
+  always_ff @(posedge first_copy_clk or negedge rst_n)
+    if (!rst_n)
+      {d1, d1_half} <= 11'd0;
+    else
+      {d1, d1_half} <= code;
+
+  always_ff @(posedge second_copy_clk or negedge rst_n)
     if (!rst_n) begin
-      d1      <= 10'd0;
-      d1_half <= 1'b0;
-      d2      <= 10'd0;
-      diff    <= 12'd0;
-    end else if (state == COPY) begin
-      if (!polarity) begin
-        {d1, d1_half} <= code;
-      end else begin
-        d2   <= code[10:1];
-        diff <= {1'b0, d1, d1_half} - {1'b0, code};
-      end
+      d2   <= 10'd0;
+      diff <= 12'd0;
+    end else begin
+      d2   <= code[10:1];
+      diff <= {1'b0, d1, d1_half} - {1'b0, code};
     end
+
+endmodule
+
+// the flow and make rtl define RUTHERM_KIT_CLOCK_GATE and get the kit's integrated clock gate. Icarus, d_cosim and
+// the tests' reads get its function instead, a latch open while CLK is low and an AND, because they have no cell models
+module rutherm_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef RUTHERM_KIT_CLOCK_GATE
+  sky130_fd_sc_hd__dlclkp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gated));
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk)
+      enable_latched <= enable;
+
+  assign gated = clk & enable_latched;
+`endif
 
 endmodule
