@@ -171,7 +171,8 @@ def test_replay_of_the_routed_netlist_gives_the_run_codes(record, routed_netlist
     data, windows, outputs = record
     assert (outputs["d1"], outputs["d2"]) == CODE_TRIPLE[:2]
     parts = logic.replay_energy(data, VDD, windows, CODE_TRIPLE, process="tt", folder=routed_netlist.parent)
-    assert 0.1e3 < parts["total"] < 0.4e3
+    # the gated logic takes about 186 pJ over this record, so a factor of 2 either way fails
+    assert 130 < parts["total"] < 280
     assert 0.2 < parts["clock"] / parts["total"] < 0.8
     done = crossings(data["time"], data["done"], VDD / 2, "rise")[0]
     assert parts["record_ns"] == pytest.approx((done - 200e-9) * 1e9 + 21, abs=0.6)
