@@ -1,41 +1,11 @@
-load comparator -force
+set top comparator
+load $top -force
 snap internal
+source [file join [file dirname [info script]] draw.tcl]
 
 # the left half is drawn once and repeated with mirror set to -1
 set mirror 1
-array set cell {}
 array set dev {}
-
-proc um {v} { return [expr {round($v * 200)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    global mirror
-    set a [expr {$mirror * $x1}]
-    set b [expr {$mirror * $x2}]
-    if {$a > $b} { lassign [list $b $a] a b }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [um $a] [um $y1] [um $b] [um $y2]
-    paint $layer
-}
-
-# met1 runs vertically and met2 horizontally, so each via keeps its wider enclosure along the wire
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.14}] [expr {$x + 0.16}] [expr {$y + 0.14}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
-    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
 
 proc track {y x1 x2} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
@@ -46,32 +16,12 @@ proc vline {x y1 y2 {width 0.2}} {
     rect m1 [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
 
-# tap strip, 0.5 um of diffusion with one row of contacts up to met1
-proc tap {kind x1 x2 y} {
-    set diffusion [dict get {p psd n nsd} $kind]
-    set contact [dict get {p psc n nsc} $kind]
-    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect li [expr {$x1 + 0.02}] [expr {$y - 0.085}] [expr {$x2 - 0.02}] [expr {$y + 0.085}]
-    rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-    rect m1 [expr {$x1 - 0.05}] [expr {$y - 0.3}] [expr {$x2 + 0.05}] [expr {$y + 0.3}]
-    rect mcon [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
-}
-
 # one finger from the kit's generator; pad t takes the diffusion bottom, pad b its top
 # the generator centres a device off its diffusion, so the offsets below place the diffusion and the
 # gate pad exactly (nfet pad 0.16 to 0.39 um beyond the diffusion, pfet 0.045 um further)
 proc fet {name kind w xc yref pad} {
-    global cell dev mirror
-    set key $kind,$w,$pad
-    if {![info exists cell($key)]} {
-        set generator [dict get {n nfet_01v8 p pfet_01v8 l nfet_01v8_lvt} $kind]
-        box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__$generator scratch w $w l 0.15 nf 1 guard 0 \
-            topc [expr {$pad eq "t"}] botc [expr {$pad eq "b"}]
-        select cell scratch
-        set cell($key) [instance list celldef]
-        delete
-    }
+    global dev mirror
+    set generator [dict get {n nfet_01v8 p pfet_01v8 l nfet_01v8_lvt} $kind]
     set offset [expr {$kind eq "p" ? 0.18 : 0.155}]
     if {$pad eq "t"} {
         set bottom $yref
@@ -80,9 +30,8 @@ proc fet {name kind w xc yref pad} {
         set bottom [expr {$yref - $w}]
         set origin [expr {$yref - $w / 2.0 - $offset}]
     }
-    box values 0 0 0 0
-    getcell $cell($key) child 0 0 parent [um [expr {$mirror * $xc}]] [um $origin]
-    identify $name[expr {$mirror > 0 ? "" : "_r"}]
+    device $name[expr {$mirror > 0 ? "" : "_r"}] $generator $xc $origin 0 w $w l 0.15 nf 1 guard 0 \
+        topc [expr {$pad eq "t"}] botc [expr {$pad eq "b"}]
     set top [expr {$bottom + $w}]
     set rise [expr {$kind eq "p" ? 0.045 : 0}]
     if {$pad eq "t"} {
@@ -147,12 +96,6 @@ proc bridge {inner outer y} {
     rect m1 $b [expr {$y - 0.16}] $a [expr {$y + 0.16}]
 }
 
-proc pin {name layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make
-}
-
 # rows and tracks, in um
 set rail_low 0.25
 set tail_y 1.265
@@ -187,25 +130,18 @@ set rail_high 35.85
 set edge 9.45
 
 # supplies
-tap p -9.3 9.3 $rail_low
-tap p -9.3 9.3 $rail_high
+tap_strip p -9.3 9.3 $rail_low
+tap_strip p -9.3 9.3 $rail_high
 rect m1 -9.55 0 9.55 0.5
 rect m1 -9.55 [expr {$rail_high - 0.3}] 9.55 [expr {$rail_high + 0.3}]
 foreach x [list -$edge $edge] {
     vline $x 0 [expr {$rail_high + 0.3}]
 }
 rect nwell -9.3 [expr {$latch_p_top - 3.5}] 9.3 [expr {$logic_p_bottom + 3.5}]
-tap n -9.1 9.1 $rail_vdd
+tap_strip n -9.1 9.1 $rail_vdd
 
 # tail on the axis, turned so its gate runs across it, contacted at both ends
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 scratch w 4 l 0.15 nf 1 guard 0 topc 1 botc 1
-select cell scratch
-set tail_cell [instance list celldef]
-delete
-box values 0 0 0 0
-getcell $tail_cell 90 child 0 0 parent 0 [um $tail_y]
-identify xtail
+device xtail nfet_01v8 0 $tail_y 90 w 4 l 0.15 nf 1 guard 0 topc 1 botc 1
 rect m1 -1.9 0.5 1.9 [expr {$tail_y - 0.105}]
 rect m1 -1.9 [expr {$tail_y + 0.105}] 1.9 2.05
 rect m1 -3.45 1.75 3.45 2.05
@@ -258,17 +194,8 @@ foreach y [list $level_shield $level_vss {*}$level_ground] {
 }
 
 # integration capacitors, bottom plates outward and tied to the straps
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w 6.4 l 6.4
-select cell scratch
-set cap_cell [instance list celldef]
-delete
-box values 0 0 0 0
-getcell $cap_cell h child 0 0 parent [um -5.58] [um 4.4]
-identify xcip
-box values 0 0 0 0
-getcell $cap_cell child 0 0 parent [um 5.58] [um 4.4]
-identify xcin
+device xcip cap_mim_m3_1 -5.58 4.4 h w 6.4 l 6.4
+device xcin cap_mim_m3_1 5.58 4.4 0 w 6.4 l 6.4
 
 # halves: own and other name the nets of this half and of the mirrored one
 foreach {side lat_own lat_other dec_own dec_other buffer_own buffer_other latch_own latch_other} [list \
@@ -421,13 +348,13 @@ via2 0 $level_go
 rect m3 -0.165 [expr {$tail_y - 0.165}] 0.165 $level_go
 
 # ports
-pin INP m2 -9.55 $level_inp
-pin INN m2 9.55 $level_inn
-pin CLK m3 0 10.5
-pin DEC m2 7.5 [lindex $level_buffer 0]
-pin RDY m2 0.5 $level_dec_n
-pin VDD m1 0 [expr {$rail_vdd + 0.22}]
-pin VSS m1 0 [expr {$rail_low - 0.2}]
+pin INP m2 -9.55 $level_inp -9.55 $level_inp
+pin INN m2 9.55 $level_inn 9.55 $level_inn
+pin CLK m3 0 10.5 0 10.5
+pin DEC m2 7.5 [lindex $level_buffer 0] 7.5 [lindex $level_buffer 0]
+pin RDY m2 0.5 $level_dec_n 0.5 $level_dec_n
+pin VDD m1 0 [expr {$rail_vdd + 0.22}] 0 [expr {$rail_vdd + 0.22}]
+pin VSS m1 0 [expr {$rail_low - 0.2}] 0 [expr {$rail_low - 0.2}]
 
 select top cell
 drc check

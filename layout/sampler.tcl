@@ -6,46 +6,9 @@ set top sampler
 cellname create $top
 load $top
 
-set mirror 0
-array set cells {}
-
-# 0.005 um grid
-proc grid {v} { expr {int(round($v * 200.0))} }
+source [file join [file dirname [info script]] draw.tcl]
 
 # x = 0 is the axis: the n half is drawn at x > 0 and mirrored into the p half
-proc rect {layer x0 y0 x1 y1} {
-    global mirror
-    if {$mirror} {
-        set a [expr {-$x1}]
-        set x1 [expr {-$x0}]
-        set x0 $a
-    }
-    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
-    paint $layer
-}
-
-# square cut of size s centred on x y, with its two metals
-proc cut {type lower upper x y s lx ly ux uy} {
-    set half [expr {$s / 2.0}]
-    rect $lower [expr {$x - $half - $lx}] [expr {$y - $half - $ly}] [expr {$x + $half + $lx}] [expr {$y + $half + $ly}]
-    rect $upper [expr {$x - $half - $ux}] [expr {$y - $half - $uy}] [expr {$x + $half + $ux}] [expr {$y + $half + $uy}]
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# h: metal surround grown along x, v: along y; first metal, then second
-proc via1 {x y {lower v} {upper h}} {
-    set lx [expr {$lower eq "h" ? 0.03 : 0}]
-    set ux [expr {$upper eq "h" ? 0.03 : 0}]
-    cut via1 m1 m2 $x $y 0.26 $lx [expr {0.03 - $lx}] $ux [expr {0.03 - $ux}]
-}
-
-proc via2 {x y {dir h}} {
-    if {$dir eq "h"} {
-        cut via2 m2 m3 $x $y 0.28 0.045 0 0.025 0.025
-    } else {
-        cut via2 m2 m3 $x $y 0.28 0 0.045 0.025 0.025
-    }
-}
 
 proc via_stack {x y} {
     via1 $x $y v v
@@ -53,53 +16,11 @@ proc via_stack {x y} {
     rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
 }
 
-proc mcon {x y} {
-    cut mcon li m1 $x $y 0.17 0 0.08 0.03 0.06
-}
-
-# tap contact with li and first metal over it
-proc tap {kind x y} {
-    cut ${kind}c li li $x $y 0.17 0 0.12 0 0.12
-    mcon $x $y
-}
-
-# a kit device placed with its diffusion centre at x y
-proc device {name type x y orient args} {
-    global mirror cells top
-    set key [list $type {*}$args]
-    if {![info exists cells($key)]} {
-        set cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args guard 0]
-        load $top
-        units internal
-        snap internal
-    }
-    if {$mirror} {
-        set x [expr {-$x}]
-        set orient [dict get {0 h h 0 90 90h 90h 90} $orient]
-    }
-    box values 0 0 0 0
-    getcell $cells($key) $orient child 0 0 parent [grid $x] [grid $y]
-    identify $name
-}
-
 # an unused gate pad of the kit's device, grown to the minimum area away from its device
 proc pad {x y dx dy} {
     set x [expr {$x + $dx}]
     set y [expr {$y + $dy}]
     rect m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-}
-
-proc label_pin {name layer x0 y0 x1 y1 index} {
-    global mirror
-    rect $layer $x0 $y0 $x1 $y1
-    if {$mirror} {
-        set a [expr {-$x1}]
-        set x1 [expr {-$x0}]
-        set x0 $a
-    }
-    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
-    label $name c $layer
-    port make $index
 }
 
 # heights shared by every gate column
@@ -144,10 +65,10 @@ proc gate {name x0 wn wp wi wt big} {
     set wip [expr {2 * $wi}]
 
     # inverter and always-on gate
-    device ${name}_in nfet_01v8 $xl [expr {$row2 + $wi / 2.0}] 0 w $wi l 0.15 nf 1
-    device ${name}_ip pfet_01v8 $xl [expr {$row3 - $wip / 2.0}] 0 w $wip l 0.18 nf 1
-    device ${name}_tn nfet_01v8 $xr [expr {$row2 + $wt / 2.0}] 0 w $wt l 0.15 nf 1
-    device ${name}_tp pfet_01v8 $xr [expr {$row3 - $wt / 2.0}] 0 w $wt l 0.18 nf 1
+    device ${name}_in nfet_01v8 $xl [expr {$row2 + $wi / 2.0}] 0 w $wi l 0.15 nf 1 guard 0
+    device ${name}_ip pfet_01v8 $xl [expr {$row3 - $wip / 2.0}] 0 w $wip l 0.18 nf 1 guard 0
+    device ${name}_tn nfet_01v8 $xr [expr {$row2 + $wt / 2.0}] 0 w $wt l 0.15 nf 1 guard 0
+    device ${name}_tp pfet_01v8 $xr [expr {$row3 - $wt / 2.0}] 0 w $wt l 0.18 nf 1 guard 0
 
     pad $xl [expr {$row2 + $wi + 0.275}] 0 0.03
     pad $xr [expr {$row2 + $wt + 0.275}] 0 0.03
@@ -202,8 +123,8 @@ proc gate {name x0 wn wp wi wt big} {
     set xq [expr {$xl + 0.8}]
     set yn [expr {$row1 - $wn / 2.0}]
     set yp [expr {$row4 + $wp / 2.0}]
-    device ${name}_sn nfet_01v8_lvt $xp $yn 0 w $wn l 0.15 nf 1
-    device ${name}_sp pfet_01v8_lvt $xq $yp 0 w $wp l 0.35 nf 1
+    device ${name}_sn nfet_01v8_lvt $xp $yn 0 w $wn l 0.15 nf 1 guard 0
+    device ${name}_sp pfet_01v8_lvt $xq $yp 0 w $wp l 0.35 nf 1 guard 0
     pad $xp [expr {$row1 + 0.275}] 0 0.03
     rect m1 [expr {$xq - 0.155}] [expr {$row4 - 0.495}] [expr {$xq + 0.155}] [expr {$row4 - 0.205}]
 
@@ -232,8 +153,8 @@ proc sampling_gate {name x0} {
     set ys 6.3
     set xn [expr {$x0 + 4.1}]
     set xp [expr {$x0 + 11.4}]
-    device ${name}_sn nfet_01v8_lvt $xn $ys 0 w 6 l 0.15 nf 5
-    device ${name}_sp pfet_01v8_lvt $xp $ys 0 w 6 l 0.35 nf 15
+    device ${name}_sn nfet_01v8_lvt $xn $ys 0 w 6 l 0.15 nf 5 guard 0
+    device ${name}_sp pfet_01v8_lvt $xp $ys 0 w 6 l 0.35 nf 15 guard 0
 
     # ng over the column to the top of the nmos, one poly bar joins its fingers
     set yg [expr {$ys + 3.275}]
@@ -302,7 +223,7 @@ proc sampling_gate {name x0} {
 proc half {side prefix input first} {
     global mirror column0 pitch sampling0 edge height
     global bus_low bus_high vss_high vss_channel sb_track vdd_channel vdd_low ptap_row ntap_row well_top sb_riser vss_riser vdd_riser
-    set mirror $side
+    set mirror [expr {$side ? -1 : 1}]
     set up [string toupper $prefix]
     set sizes {
         l 0.42 0.42 b0 0.42 0.42 b1 0.42 0.42 b2 0.42 0.42 b3 0.42 0.42 b4 0.42 0.6 b5 0.42 1.2
@@ -314,18 +235,18 @@ proc half {side prefix input first} {
         gate $prefix$segment $x0 $wn $wp 0.42 0.42 0
         set xl [expr {$x0 + 0.6}]
         set index [expr {$first + [lsearch $order $segment]}]
-        label_pin $up[string toupper $segment] m3 [expr {$xl + 0.315}] [expr {$height - 0.4}] [expr {$xl + 0.8}] $height $index
+        pin $up[string toupper $segment] m3 [expr {$xl + 0.315}] [expr {$height - 0.4}] [expr {$xl + 0.8}] $height $index
         set x0 [expr {$x0 + $pitch}]
     }
     sampling_gate ${prefix}s $sampling0
     set xp [expr {$sampling0 + 11.4}]
-    label_pin ${up}S m3 [expr {$xp - 0.5}] [expr {$height - 0.4}] [expr {$xp + 0.5}] $height $first
+    pin ${up}S m3 [expr {$xp - 0.5}] [expr {$height - 0.4}] [expr {$xp + 0.5}] $height $first
 
     # input buses along both pass rows, joined at the outer edge
     rect m2 [expr {$column0 + 0.4}] [expr {$bus_high - 0.15}] [expr {$edge - 0.1}] [expr {$bus_high + 0.15}]
     rect m2 [expr {$column0 + 1.64}] [expr {$bus_low - 0.15}] [expr {$edge - 0.1}] [expr {$bus_low + 0.15}]
     rect m2 [expr {$edge - 0.6}] [expr {$bus_low - 0.15}] [expr {$edge - 0.1}] [expr {$bus_high + 0.15}]
-    label_pin $input m2 [expr {$edge - 0.6}] 4.5 [expr {$edge - 0.1}] 5.5 [expr {$side ? 1 : 2}]
+    pin $input m2 [expr {$edge - 0.6}] 4.5 [expr {$edge - 0.1}] 5.5 [expr {$side ? 1 : 2}]
 
     # supply and sb tracks
     rect m2 [expr {$vss_riser - 0.185}] [expr {$vss_high - 0.15}] [expr {$sampling0 + 6.1}] [expr {$vss_high + 0.15}]
@@ -355,8 +276,8 @@ proc half {side prefix input first} {
 # rotated driver devices: fingers along x, strips above and below
 # unused: the end whose gate pads are not wired, -1 left or 1 right
 proc driver_pair {name xc wn wp yn yp unused} {
-    device ${name}n nfet_01v8 $xc $yn 90 w $wn l 0.15 nf 1
-    device ${name}p pfet_01v8 $xc $yp 90 w $wp l 0.18 nf 1
+    device ${name}n nfet_01v8 $xc $yn 90 w $wn l 0.15 nf 1 guard 0
+    device ${name}p pfet_01v8 $xc $yp 90 w $wp l 0.18 nf 1 guard 0
     set half_width [expr {($wn < $wp ? $wn : $wp) / 2.0 - 0.05}]
     set x0 [expr {$xc - $half_width}]
     set x1 [expr {$xc + $half_width}]
@@ -370,10 +291,10 @@ proc driver_pair {name xc wn wp yn yp unused} {
 }
 
 # top switches on the axis, one poly bar for both gates
-set mirror 0
+set mirror 1
 foreach side {0 1} name {topn topp} pin {TOPN TOPP} index {4 3} {
-    set mirror $side
-    device $name pfet_01v8_hvt 4.5 $switch_row 90 w 8 l 0.15 nf 10
+    set mirror [expr {$side ? -1 : 1}]
+    device $name pfet_01v8_hvt 4.5 $switch_row 90 w 8 l 0.15 nf 10 guard 0
     foreach x {1.1 3.1 5.1 7.1} {
         rect m2 [expr {$x - 0.25}] [expr {$vdd_channel - 0.15}] [expr {$x + 0.25}] [expr {$switch_row + 2.56}]
         for {set k 0} {$k <= 10} {incr k 2} {
@@ -387,10 +308,10 @@ foreach side {0 1} name {topn topp} pin {TOPN TOPP} index {4 3} {
         }
     }
     rect m1 8.705 [expr {$switch_row - 2.305}] 8.935 [expr {$switch_row + 1.825}]
-    label_pin $pin m2 1.85 [expr {$switch_row + 2.75}] 8.35 [expr {$switch_row + 3.05}] $index
+    pin $pin m2 1.85 [expr {$switch_row + 2.75}] 8.35 [expr {$switch_row + 3.05}] $index
     rect m1 0.5 6.72 8.5 [expr {$switch_row - 2.4}]
 }
-set mirror 0
+set mirror 1
 rect poly -0.38 [expr {$switch_row - 2.325}] 0.38 [expr {$switch_row + 2.325}]
 rect m1 -0.295 7.2 0.295 [expr {$switch_row + 2.305}]
 
@@ -431,7 +352,7 @@ via1 0 7.45 v v
 
 # first two stages of each chain, mirrored: t on the left, b on the right
 foreach side {1 0} chain {t b} pin {SAMP_TOP SAMP} index {5 6} {
-    set mirror $side
+    set mirror [expr {$side ? -1 : 1}]
     driver_pair ${chain}1 7.6 0.42 0.84 $bn_row $bp_row 1
     rect m1 7.38 0.55 7.82 [expr {$bp_row - 0.235}]
     rect m1 7.49 [expr {$bn_row + 0.22}] 7.71 3.105
@@ -439,7 +360,7 @@ foreach side {1 0} chain {t b} pin {SAMP_TOP SAMP} index {5 6} {
     rect m1 6.745 [expr {$bn_row - 0.145}] 7.23 [expr {$bn_row + 0.145}]
     via1 6.86 $bp_row v v
     rect m2 6.7 0 7.02 [expr {$bp_row + 0.16}]
-    label_pin $pin m2 6.7 0 7.02 0.3 $index
+    pin $pin m2 6.7 0 7.02 0.3 $index
 
     driver_pair ${chain}2 6.7 [expr {$chain eq "t" ? 1 : 1.5}] [expr {$chain eq "t" ? 2 : 3}] $tn_row $tp_row -1
     set fill_half [expr {$chain eq "t" ? 0.45 : 0.7}]
@@ -456,11 +377,11 @@ foreach side {1 0} chain {t b} pin {SAMP_TOP SAMP} index {5 6} {
 }
 
 # second stage outputs: top2 along the row to the t3 gates, samp2 down to the b3 gates
-set mirror 1
+set mirror -1
 rect m1 [expr {6.7 - 0.45}] 4.5 4.205 4.95
 rect m1 4.205 [expr {$tn_row - 0.145}] 4.435 [expr {$tp_row + 0.145}]
 rect m1 2.16 [expr {$tn_row - 0.145}] 4.435 [expr {$tn_row + 0.145}]
-set mirror 0
+set mirror 1
 rect m1 6.205 [expr {$bp_row - 0.145}] 6.435 [expr {$bn_row + 0.145}]
 rect m1 3.16 [expr {$bn_row - 0.145}] 6.435 [expr {$bn_row + 0.145}]
 via1 6.2 $bn_row h v
@@ -471,9 +392,9 @@ rect m2 6.04 [expr {$bn_row - 0.13}] 6.36 4.945
 half 0 n AN 24
 half 1 p AP 7
 
-set mirror 0
-label_pin VDD m3 [expr {$vdd_riser - 0.2}] 0.215 [expr {$vdd_riser + 0.2}] 0.6 37
-label_pin VSS m3 [expr {$vss_riser - 0.2}] 3.17 [expr {$vss_riser + 0.2}] 3.6 38
+set mirror 1
+pin VDD m3 [expr {$vdd_riser - 0.2}] 0.215 [expr {$vdd_riser + 0.2}] 0.6 37
+pin VSS m3 [expr {$vss_riser - 0.2}] 3.17 [expr {$vss_riser + 0.2}] 3.6 38
 
 select top cell
 gds write $top.gds
