@@ -4,7 +4,7 @@ YOSYS ?= yosys
 .PHONY: all rtl layout pictures plots setup measure test clean
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS = comparator sampler
+LAYOUTS = comparator sampler cdac
 
 all: rtl layout
 

@@ -8,8 +8,6 @@
 xinv_conv_b CONV conv_b VDD VSS cdac_inv wn=1 wp=2
 xinv_conv_p conv_b conv_p VDD VSS cdac_inv wn=2 wp=4
 xinv_samp_b SAMP samp_b VDD VSS cdac_inv wn=0.42 wp=0.84
-cw_conv_b conv_b VSS 25f
-cw_conv_p conv_p VSS 25f
 
 * sampling-only segments
 * a unit is 1.25 um square (3.92 fF typical, 3.03 low, 4.98 high), and a segment of n units is one device with
@@ -86,44 +84,6 @@ xrnh nh_mid samp_b VDD cdac_reset
 xcph_top ph_mid TOPP sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
 xcph_bot ph_mid VDD sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
 xrph ph_mid samp_b VDD cdac_reset
-
-* wire loads
-* top plates across the array, and each bottom net at 0.14 fF a unit of metal 3 over substrate plus routing
-cw_topp TOPP VSS 50f
-cw_topn TOPN VSS 50f
-cw_ps PS VSS 520f
-cw_ns NS VSS 520f
-cw_pu1 PU1 VSS 14f
-cw_nu1 NU1 VSS 14f
-cw_pu2 PU2 VSS 14f
-cw_nu2 NU2 VSS 14f
-cw_pu3 PU3 VSS 14f
-cw_nu3 NU3 VSS 14f
-cw_pu4 PU4 VSS 14f
-cw_nu4 NU4 VSS 14f
-cw_pu5 PU5 VSS 14f
-cw_nu5 NU5 VSS 14f
-cw_pu6 PU6 VSS 14f
-cw_nu6 NU6 VSS 14f
-cw_pu7 PU7 VSS 14f
-cw_nu7 NU7 VSS 14f
-cw_pb5 PB5 VSS 9f
-cw_nb5 NB5 VSS 9f
-cw_pb4 PB4 VSS 7f
-cw_nb4 NB4 VSS 7f
-cw_pb3 PB3 VSS 6f
-cw_nb3 NB3 VSS 6f
-cw_pb2 PB2 VSS 5f
-cw_nb2 NB2 VSS 5f
-cw_pb1 PB1 VSS 5f
-cw_nb1 NB1 VSS 5f
-cw_pb0 PB0 VSS 5f
-cw_nb0 NB0 VSS 5f
-cw_pl PL VSS 5f
-cw_nl NL VSS 5f
-cw_nh NH VSS 5f
-cw_ph_mid ph_mid VSS 0.3f
-cw_nh_mid nh_mid VSS 0.3f
 .ends cdac
 
 * both sides of one segment: p bottom at VDD and n bottom at VSS for D = 1, the reverse for D = 0, floating
