@@ -12,15 +12,15 @@ xinv_samp_b SAMP samp_b VDD VSS cdac_inv wn=0.42 wp=0.84
 * sampling-only segments
 * a unit is 1.25 um square (3.92 fF typical, 3.03 low, 4.98 high), and a segment of n units is one device with
 * m = mult = n, its top plate (c0) on TOPP or TOPN and its bottom plate (metal 3) on the driven node
-* the 12 um pull-down gives 2 ns into 17.8 pF (cap high) at ss, 1.62 V, 100 C, so the array is within 1e-6 half
-* a clock later
+* the 12 um pull-down gives 2.5 ns into 22 pF (cap high, with the drawn routing) at ss, 1.62 V, 100 C, so the array
+* is within 1e-5 half a clock later
 xcps TOPP PS sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=3584 mult=3584
 xcns TOPN NS sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=3584 mult=3584
 xdps PS conv_p VSS cdac_pulldown wn=12
 xdns NS conv_p VSS cdac_pulldown wn=12
 
 * unary segments
-* 2 / 7 um: 0.7 / 0.8 kOhm at ss, 1.62 V, 100 C against 320 fF, so tau is 0.25 ns
+* 2 / 7 um: 0.7 / 0.8 kOhm at ss, 1.62 V, 100 C against about 500 fF with the drawn routing, so tau is 0.4 ns
 xcpu1 TOPP PU1 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
 xcnu1 TOPN NU1 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
 xdu1 DAC_U1 PU1 NU1 conv_p conv_b VDD VSS cdac_pair wn=2 wp=7
@@ -44,31 +44,32 @@ xcnu7 TOPN NU7 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=64 mult=64
 xdu7 DAC_U7 PU7 NU7 conv_p conv_b VDD VSS cdac_pair wn=2 wp=7
 
 * binary segments
-* drivers scale with the load, down to the minimum width
+* drivers sized for the drawn routing, 45 to 95 fF a net besides the units, so that each settles with a time
+* constant below 0.4 ns at ss, 1.62 V, 100 C; with the first estimate of 5 fF a net B2 to B0 had 0.42 um pmos
 xcpb5 TOPP PB5 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=32 mult=32
 xcnb5 TOPN NB5 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=32 mult=32
-xdb5 DAC_B5 PB5 NB5 conv_p conv_b VDD VSS cdac_pair wn=1 wp=3
+xdb5 DAC_B5 PB5 NB5 conv_p conv_b VDD VSS cdac_pair wn=1 wp=4
 xcpb4 TOPP PB4 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=16 mult=16
 xcnb4 TOPN NB4 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=16 mult=16
-xdb4 DAC_B4 PB4 NB4 conv_p conv_b VDD VSS cdac_pair wn=0.5 wp=1.5
+xdb4 DAC_B4 PB4 NB4 conv_p conv_b VDD VSS cdac_pair wn=0.6 wp=2.5
 xcpb3 TOPP PB3 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=8 mult=8
 xcnb3 TOPN NB3 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=8 mult=8
-xdb3 DAC_B3 PB3 NB3 conv_p conv_b VDD VSS cdac_pair wn=0.42 wp=0.84
+xdb3 DAC_B3 PB3 NB3 conv_p conv_b VDD VSS cdac_pair wn=0.42 wp=1.75
 xcpb2 TOPP PB2 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=4 mult=4
 xcnb2 TOPN NB2 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=4 mult=4
-xdb2 DAC_B2 PB2 NB2 conv_p conv_b VDD VSS cdac_pair wn=0.42 wp=0.42
+xdb2 DAC_B2 PB2 NB2 conv_p conv_b VDD VSS cdac_pair wn=0.42 wp=1.5
 xcpb1 TOPP PB1 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=2 mult=2
 xcnb1 TOPN NB1 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=2 mult=2
-xdb1 DAC_B1 PB1 NB1 conv_p conv_b VDD VSS cdac_pair wn=0.42 wp=0.42
+xdb1 DAC_B1 PB1 NB1 conv_p conv_b VDD VSS cdac_pair wn=0.42 wp=1.25
 xcpb0 TOPP PB0 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
 xcnb0 TOPN NB0 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
-xdb0 DAC_B0 PB0 NB0 conv_p conv_b VDD VSS cdac_pair wn=0.42 wp=0.42
+xdb0 DAC_B0 PB0 NB0 conv_p conv_b VDD VSS cdac_pair wn=0.42 wp=0.84
 
 * last unit
 * switched on the p side only, while the n unit samples and goes to VSS
 xcpl TOPP PL sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
 xcnl TOPN NL sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=1 mult=1
-xdlsb DAC_LSB PL conv_p conv_b VDD VSS cdac_single wn=0.42 wp=0.42
+xdlsb DAC_LSB PL conv_p conv_b VDD VSS cdac_single wn=0.42 wp=0.84
 xdnl NL conv_p VSS cdac_pulldown wn=0.42
 
 * half unit

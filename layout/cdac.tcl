@@ -16,7 +16,9 @@ set px 2.74
 set py 3.04
 set x0 6.37
 set ring_y 41.0
+set rail_vss 9.25
 set middle 32
+set service 36
 set slots {-0.6 -0.2 0.2 -1.0 1.0}
 
 proc column_x {j} { global x0 px; expr {$x0 + $j * $px} }
@@ -26,11 +28,15 @@ set tie_y 0.865
 # unit cells, centred on the capacitor
 # the bottom plate carries a tab for its via to the tie below; the tie spans the cell but for 0.07 um at each end,
 # so that neighbours of one net are joined by a bridge and neighbours of two nets stay apart
+# the row strap of the top plates runs in the gap above the row, over a VSS line of second metal that shields the
+# spines below it; a strap over the units themselves couples to every spine that passes under them
 proc plate {} {
+    global px
     rect m3 -0.765 -0.765 0.765 1.07
     rect capm -0.625 -0.625 0.625 0.625
     rect mimcc -0.36 -0.36 0.36 0.36
     rect m4 -0.38 -0.38 0.38 0.38
+    rect m2 [expr {-0.5 * $px}] 1.155 [expr {0.5 * $px}] 2.275
 }
 
 proc tie {} {
@@ -39,20 +45,26 @@ proc tie {} {
     rect m2 -1.3 [expr {$tie_y - 0.15}] 1.3 [expr {$tie_y + 0.15}]
 }
 
+proc strap {} {
+    global px
+    rect m4 -0.2 0 0.2 1.87
+    rect m4 [expr {-0.5 * $px}] 1.47 [expr {0.5 * $px}] 1.87
+}
+
 # the comment layer, which is not written to the GDS, gives each cell the pitch that its arrays take
 proc make_cell {name body} {
     global top px py
     cellname create $name
     load $name
-    rect comment [expr {-0.5 * $px}] -1.0 [expr {0.5 * $px}] [expr {$py - 1.0}]
+    rect comment [expr {-0.5 * $px}] -0.765 [expr {0.5 * $px}] [expr {$py - 0.765}]
     uplevel #0 $body
     load $top
 }
 
-# sampling and switched units: the top plate on the row strap
+# sampling and switched units
 make_cell unit {
     plate
-    rect m4 -1.37 -0.2 1.37 0.2
+    strap
     tie
 }
 
@@ -73,8 +85,8 @@ make_cell half_low {
 make_cell half_high {
     plate
     via3 -0.45 $tie_y
-    rect m4 -1.37 0.7 -0.285 1.03
-    rect m4 -1.37 -0.2 -1.07 1.03
+    rect m4 -0.615 0.7 -0.285 1.87
+    rect m4 -1.37 1.47 -0.285 1.87
 }
 
 # floorplan, in the n side's segment names
@@ -213,7 +225,7 @@ proc bridge {i j} {
 }
 
 proc array_side {side} {
-    global mirror net pieces slots middle tie_y px py
+    global mirror net pieces slots middle service tie_y px py
     set mirror [expr {$side eq "p" ? -1 : 1}]
 
     # units, dummies and the half unit
@@ -223,10 +235,10 @@ proc array_side {side} {
     place dummy -1 65 64 64
     place dummy -1 -1 0 63
     place dummy 65 65 0 63
-    place dummy $middle $middle 0 29
-    place dummy $middle $middle 33 63
-    place half_low $middle $middle 31 31
-    place half_high $middle $middle 32 32
+    place dummy $middle $middle 0 [expr {$service - 1}]
+    place dummy $middle $middle [expr {$service + 3}] 63
+    place half_low $middle $middle [expr {$service + 1}] [expr {$service + 1}]
+    place half_high $middle $middle [expr {$service + 2}] [expr {$service + 2}]
 
     # ties of one net joined along each row
     for {set i 0} {$i < 64} {incr i} {
@@ -247,33 +259,47 @@ proc array_side {side} {
     for {set i -1} {$i <= 64} {incr i} { lappend ring $i }
     spine_down VSS -1 -0.2 $ring
     spine_down VSS 65 -0.2 $ring
+
+    # the VSS lines in the gaps between rows end on the ring spines
+    foreach j {-1 65} {
+        set x [expr {[column_x $j] - 0.2}]
+        rect m1 [expr {$x - 0.08}] [row_y 64] [expr {$x + 0.08}] [expr {[row_y 64] + 1.875}]
+    }
+    for {set i -1} {$i <= 64} {incr i} {
+        set y [expr {[row_y $i] + 1.715}]
+        via1 [expr {[column_x -1] - 0.2}] $y v h
+        via1 [expr {[column_x 65] - 0.2}] $y v h
+    }
     set lower {}
-    for {set i 0} {$i <= 29} {incr i} { lappend lower $i }
+    for {set i 0} {$i < $service} {incr i} { lappend lower $i }
     spine_down VSS $middle -1.0 $lower
     set upper {}
-    for {set i 33} {$i <= 64} {incr i} { lappend upper $i }
+    for {set i [expr {$service + 3}]} {$i <= 64} {incr i} { lappend upper $i }
     set x [expr {[column_x $middle] - 1.0}]
-    spine VSS $x [expr {[row_y 33] + $tie_y - 0.16}] [expr {[row_y 64] + $tie_y + 0.16}] $upper
+    spine VSS $x [expr {[row_y [lindex $upper 0]] + $tie_y - 0.16}] [expr {[row_y 64] + $tie_y + 0.16}] $upper
 
-    # half unit: its lower bottom plate on NH (n side) or VDD (p side), its reset switch in row 30
+    # half unit above the centre block, so that the upper unit's bottom plate, which is the top plate, is beside
+    # unary tiles and not beside small binary segments; its lower bottom plate on NH (n side) or VDD (p side),
+    # its reset switch in the free place below it
     set xm [column_x $middle]
-    set y30 [row_y 30]
+    set low [expr {$service + 1}]
+    set ys [row_y $service]
     if {$side eq "n"} {
-        spine_down H $middle 1.0 {31}
+        spine_down H $middle 1.0 [list $low]
         set x [expr {$xm - 0.6}]
-        rect m1 [expr {$x - 0.08}] [expr {[bus_y VDD] - 0.16}] [expr {$x + 0.08}] [expr {$y30 - 0.1}]
+        rect m1 [expr {$x - 0.08}] [expr {[bus_y VDD] - 0.16}] [expr {$x + 0.08}] [expr {$ys - 0.1}]
         bus_point VDD $x
     } else {
-        spine_down VDD $middle -0.6 {31}
+        spine_down VDD $middle -0.6 [list $low]
     }
     set x [expr {$xm - 0.2}]
-    rect m1 [expr {$x - 0.08}] [expr {[bus_y SAMPB] - 0.16}] [expr {$x + 0.08}] [expr {$y30 - 1.0}]
+    rect m1 [expr {$x - 0.08}] [expr {[bus_y SAMPB] - 0.16}] [expr {$x + 0.08}] [expr {$ys - 1.0}]
     bus_point SAMPB $x
-    reset_switch $xm $y30
+    reset_switch $xm $ys
 
     # middle node: both top plates, down to the switch
-    rect m4 [expr {$xm - 0.2}] [expr {[row_y 31] + 0.3}] [expr {$xm + 0.2}] [expr {[row_y 32] - 0.3}]
-    rect m4 [expr {$xm + 0.02}] [expr {$y30 + 0.65}] [expr {$xm + 0.38}] [expr {[row_y 31] - 0.2}]
+    rect m4 [expr {$xm - 0.2}] [expr {[row_y $low] + 0.3}] [expr {$xm + 0.2}] [expr {[row_y $low] + $py - 0.3}]
+    rect m4 [expr {$xm + 0.02}] [expr {$ys + 0.65}] [expr {$xm + 0.38}] [expr {[row_y $low] - 0.2}]
 
     # spines of the switched and sampling units; each takes a slot that no other spine of its column holds
     array set used {}
@@ -301,19 +327,24 @@ proc array_side {side} {
         if {!$done} { error "no free slot for $segment in columns $columns" }
     }
 
-    # top plate: row straps end on a bus at the inner and at the outer edge, joined below the first row; the
-    # inner bus runs down to the port
+    # top plate: row straps end on a bus at the inner and at the outer edge, joined above the last row, where
+    # only dummy spines pass; the inner bus runs straight down to the port over a VSS shield of third metal, and
+    # the drivers keep 8 um away from it, because Magic couples edges up to 8 um apart
     set xi [expr {[column_x 0] - 0.5 * $px}]
     set xo [expr {[column_x 64] + 0.5 * $px}]
-    set yj [expr {[row_y -1] + 1.67}]
-    rect m4 [expr {$xi - 0.25}] 0 [expr {$xi + 0.25}] [expr {[row_y 63] + 0.2}]
-    rect m4 [expr {$xo - 0.25}] [expr {$yj - 0.2}] [expr {$xo + 0.25}] [expr {[row_y 63] + 0.2}]
+    set yj [expr {[row_y 63] + 1.67}]
+    rect m4 [expr {$xi - 0.25}] 0 [expr {$xi + 0.25}] [expr {$yj + 0.2}]
+    rect m4 [expr {$xo - 0.25}] [expr {[row_y 0] + 1.47}] [expr {$xo + 0.25}] [expr {$yj + 0.2}]
     rect m4 $xi [expr {$yj - 0.2}] $xo [expr {$yj + 0.2}]
     pin TOP[string toupper $side] m4 [expr {$xi - 0.25}] 0 [expr {$xi + 0.25}] 0.5
+    global rail_vss ring_y
+    rect m3 2.9 0 12.5 [expr {$ring_y - 2.0}]
+    via1 $xi $rail_vss v h
+    via2 $xi $rail_vss
 }
 
-# reset switch of the middle node in the free place of row 30; its drain reaches the node through an island of
-# third metal, far enough from every capacitor
+# reset switch of the middle node in the free place of the middle column; its drain reaches the node through an
+# island of third metal, far enough from every capacitor
 proc reset_switch {xm y} {
     device xreset pfet_01v8 [expr {$xm + 0.3}] [expr {$y - 0.78}] 0 w 0.42 l 0.18 nf 1 guard 0 topc 0 botc 1
     rect nwell [expr {$xm - 1.0}] [expr {$y - 1.55}] [expr {$xm + 1.2}] [expr {$y + 0.15}]
@@ -340,7 +371,6 @@ proc reset_switch {xm y} {
 # each device is {w gate left right}: the nets of its gate and of its left and right strip
 # strips of the pmos rise to the tracks above it or to VDD, those of the nmos fall to the tracks below it or
 # to VSS, gates reach the channel tracks, and a net on more than one level is joined by a third-metal jumper
-set rail_vss 9.25
 set rail_vdd 26.85
 set n_top 15.2
 set p_bottom 20.45
@@ -574,18 +604,18 @@ proc drivers {side} {
     global mirror
     set mirror [expr {$side eq "p" ? -1 : 1}]
     set s [string toupper $side]
-    set x 4.5
+    set x 13.0
 
     # last unit: switched on the p side, pulled down on the n side
     if {$side eq "p"} {
         set columns [list [inverter lsb dn] [inverter dn dp]]
-        set columns [concat $columns [tristate dp bot 0.42 0.42]]
+        set columns [concat $columns [tristate dp bot 0.42 0.84]]
         set x [slice pl $x $columns {lsb port bot {{up L} port}} {lsb DAC_LSB bot PL}]
     } else {
         set x [slice nl $x [list [list {} [list 0.42 convp bot VSS]]] {bot {{up L} port}} {bot NL}]
     }
 
-    set sizes {B0 0.42 0.42 B1 0.42 0.42 B2 0.42 0.42 B3 0.42 0.84 B4 0.5 1.5 B5 1 3
+    set sizes {B0 0.42 0.84 B1 0.42 1.25 B2 0.42 1.5 B3 0.42 1.75 B4 0.6 2.5 B5 1 4
         U7 2 7 U6 2 7 U5 2 7 U4 2 7 U3 2 7 U2 2 7 U1 2 7}
     foreach {segment wn wp} $sizes {
         set name [string tolower $s$segment]
