@@ -88,7 +88,8 @@ Drawn blocks
 ------------
 
 The comparator and the sampler are drawn by layout/comparator.tcl and layout/sampler.tcl on Magic's device
-generators, and every bench simulates their extracted netlists (capacitance only). The comparator's input pair is
+generators, and every bench simulates their extracted netlists (capacitance only). The three layout scripts share
+the drawing helpers of layout/draw.tcl. The comparator's input pair is
 one row of eight fingers in the order A B B A B A A B with a dummy at each end, and everything else is mirrored
 about the pair's axis. Crossing pairs of tracks (latp and latn, decp and decn, DEC and decb, q and qb) each run
 between two tracks of one net, so that no third net couples to one side only. The cell is 19.6 x 36.4 um with
@@ -96,12 +97,36 @@ between two tracks of one net, so that no third net couples to one side only. Th
 sampler is 126.2 x 12.5 um with 473 fF of wiring. Its p and n halves mirror each other about the top switches, which
 share one gate bar, and each segment's transmission gate sits under its pin on the DAC edge.
 
+The DAC is drawn by layout/cdac.tcl. Each side is an array of 4096 units in 64 rows and 65 columns, mirrored about
+the comparator's axis, with a ring of dummy units and a middle column that holds the half unit, its reset switch and
+dummies. Each unary segment is four tiles of 4 x 4 units, placed as one orbit under a quarter turn about the array
+centre, so every segment is point-symmetric about it. The binary segments and L fill an 8 x 8 block at the centre,
+the half unit sits in the middle column just above it, and the sampling-only units fill the rest. All units are
+one cell arrayed: the capacitor with its top-plate contact, the bottom plate with a tab and a via to a second-metal
+tie, the row strap of the top plate in the gap above the row, and a VSS line of second metal under that strap.
+Neighbouring ties of one net are joined by a bridge, and each group reaches its bus track below the array through
+one first-metal spine under the plates. The VSS lines stop the straps from coupling to the spines that pass under
+them, which would otherwise add about 0.1 fF to a single unit 30 rows from the edge. Dummy units have both plates on
+VSS, so LVS drops them. The top plate leaves at the array's inner edge and runs down to its port over a VSS shield,
+and the drivers, placed in the sampler's column order along the bottom edge, keep 8 um from it.
+
+Every unit, with the parasitics that Magic extracts, couples 0.32 fF from its bottom plate to the top plate and
+0.8 fF to VSS. Because every unit is the same cell, the extracted weights of the unary segments and B5 lie within
+0.03 LSB of 64 and 32 units at every corner (segment_weight in signoff/cdac.toml, from the extracted layout), with
+one LSB the mean unit step of the segments below. B0 and L alone read 1.002 to 1.004 units, from their 30-row
+spines, and the half step is 0.49 of a unit. The cell is 371.7 x 240.9 um. Extracting it with LVS takes 15.5 s of
+CPU time, and the netlist holds 8842 capacitor units (646 of them shorted dummies), 415 MOSFETs and 2079 wiring
+capacitors.
+
 The pictures below are made from the built layouts by layout/render.py (make pictures).
 
 .. image:: comparator.png
    :width: 30%
 
 .. image:: sampler.png
+   :width: 90%
+
+.. image:: cdac.png
    :width: 90%
 
 Logic

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed twice before design work, and the first whole circuit once more, by readers who had no part
 in it and worked concrete cases through it. The tables keep every finding: the failing case, its severity, the fix
 (or the reason for none), and the test or run that covers it. Findings R1 to R13 come from the first review of the
-plan, C1 to C4 from the second, and L1 to L12 from the review of the first whole circuit. Runs named
-"conversion", "linearity", "testmode", "decision", "loop" and "sleep" are the sign-off benches of
-signoff/rutherm.toml, and "comparator" and "sampler" the configurations of the drawn blocks; block runs are the
+plan, C1 to C4 from the second, L1 to L12 from the review of the first whole circuit, and P5 from the review of
+the plan after the specification. Runs named "conversion", "linearity", "testmode", "decision", "loop" and "sleep"
+are the sign-off benches of signoff/rutherm.toml, and "comparator", "sampler" and "cdac" the configurations of the
+drawn blocks; block runs are the
 hand-run decks in benches/blocks/, recorded in doc/block_runs.rst. Figures of the L rows come from the extracted
 comparator and sampler with the other blocks as schematics, unless a row says otherwise; those of sign-off rows are
 from the CI run of commit 38259d2, the others from the block runs.
@@ -244,3 +245,24 @@ Review of the first whole circuit
      - Comments rewritten as labels with notes only on unusual sizes (the comparator, the DAC and the loop delay
        first), whole-word result names (d1, d2, diff), and units with minimum or maximum in the README.
      - Reading the files.
+
+Review of the plan after the specification
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P5
+     - Magic's flat extraction of about 8700 MIM units was estimated at 34 to 70 CPU minutes, and every
+       configuration that lists the DAC extracts it again.
+     - Serious
+     - The DAC is one unit cell arrayed, with the bottom-plate routing below the plates and the top-plate straps
+       in the gaps between rows. The whole cell, 8842 units and 415 MOSFETs, extracts with LVS in 15.5 s of CPU
+       time, because signoff flattens it first and the flat extraction itself is fast.
+     - /usr/bin/time -v signoff extract signoff/cdac.toml cdac (15.2 s user, 0.3 s sys).

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry gives what failed, the cause and the fix. Figures are from simulations with the kit's models, of the
-schematics unless an entry names the extracted comparator or sampler.
+schematics unless an entry names the extracted comparator, sampler or DAC.
 
 Whole circuit
 -------------
@@ -119,6 +119,38 @@ DAC not settled when the comparator fired
    and the drivers then need 4.4 ns to settle to a quarter code. The whole-circuit runs read correctly only
    because no input lay near a major transition. The delay capacitor went from 35 to 56 units: 5.9 ns at slow,
    leaving 1.1 ns of margin, and 2.2 ns at fast.
+
+DAC layout units arrayed at the wrong pitch
+   The first drawn DAC shorted every switched segment of a side to the sampling units. Magic's array command spaces
+   its elements by the cell's bounding box, not by the box in use, so the rows of units overlapped at a pitch of
+   1.835 um instead of 3.04 um. Each unit cell now carries a rectangle of the comment layer, which is not written to
+   the GDS, exactly one pitch in size.
+
+DAC driver fingers of integer width
+   LVS found the 12 um sampling pull-downs drawn as 8 um and the 7 um unary pull-ups as 4 um. The width of a finger
+   was the total width divided by the finger count in Tcl's integer arithmetic. It is divided as a real number.
+
+Top-plate port over the last unit's driver
+   The first extracted DAC gave L 1.29 units and B0 1.06 units against the unary segments. The top plate ran down
+   to its port over the drivers of L and B0, and couples 1.74 fF to PL. The top plate now runs down a lane of its
+   own over a VSS shield, with the drivers 8 um away, because Magic couples edges up to 8 um apart.
+
+Spines coupled to the row straps
+   With the top-plate straps over the units, every first-metal spine picked up 4 to 8 aF from each row that it
+   passed under, so B0, 31 rows from the edge, carried 0.09 fF more than a unit and the unary segments read 63.8
+   units against it. The straps now run in the gaps between rows, over a VSS line of second metal, which leaves
+   about 0.8 aF a row.
+
+Half unit beside B2
+   The half unit's upper capacitor has the top plate as its bottom plate. Placed in rows 31 and 32 of the middle
+   column it sat beside two units of B2, which read 1.2 % high. It moved to rows 37 and 38, beside unary tiles.
+
+Binary drivers too weak for the drawn routing
+   At slow the extracted weights read 62.5 to 63.1 units and L 1.26, because B2 to B0 were not settled 5.5 ns after
+   a step. Their bottom nets carry 45 to 70 fF of routing besides the units, against the 5 fF that the schematic
+   estimated, behind 0.42 um PMOS. The PMOS of B5 to L were widened (B5 4, B4 2.5, B3 1.75, B2 1.5, B1 1.25, B0 and
+   L 0.84 um, B4's NMOS 0.6 um) for a time constant below 0.4 ns at ss, 1.62 V, 100 C, and the weight bench reads
+   each step 9.5 ns after its edge.
 
 Logic
 -----
