@@ -108,9 +108,14 @@ right phase. The slow linearity run (signoff sim signoff/rutherm.toml linearity 
 of the project whose cells/rutherm_core.sp puts a voltage source in series with the comparator's positive input. The
 phase that does most harm was taken from a floor-function model of the two conversions, fitted to the five nominal
 codes of each polarity: it predicts 0.41 LSB at no offset, as measured, and at most 0.64 LSB for a shift of 0.39 code
-(0.91 LSB over all fits that match the nominal codes, at shifts of 0.43 to 0.47 code). Both shifts were run. Only the
-50 C point moved, by half a code, and the linearity stayed at 0.41 LSB; the model's worst cases were not reached.
-Before the half-code decision, a -61 uV source had taken the same run from 0.64 to 1.40 LSB.
+(0.91 LSB over all fits that match the nominal codes, at shifts of 0.43 to 0.47 code). Both shifts were run, and
+only the 50 C point moved, by half a code, so the linearity stayed at 0.41 LSB. A -61 uV source, the offset that had
+taken the same run from 0.64 to 1.40 LSB before the half-code decision, was run again on the present design
+(signoff sim signoff/rutherm.toml linearity --corner slow, commit 41cd0a7, in a copy with the source added). It
+reaches the model's 0.64 LSB: against the nominal run the 25 C point reads one code higher and the others half a
+code higher, all relative to 50 C. That is inside
+the bound that the half-code decision sets, half a code at each temperature and so one code after the 50 C
+correction, on top of the circuit's own 0.41 LSB, and far inside the row's 2 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +132,9 @@ Before the half-code decision, a -61 uV source had taken the same run from 0.64 
    * - 177 uV (0.45 code)
      - 0.41, 0.14, 0, 0.10, 0.09
      - 0.41
+   * - -61 uV
+     - 0.41, 0.64, 0, 0.10, 0.09
+     - 0.64
 
 Reset during a conversion
 -------------------------
@@ -137,13 +145,113 @@ few nanoseconds the drivers reach AP and AN: the supply current peaks at 15 mA a
 then decay with the bridge off. The next measurement read D1 = 479, D2 = 541 and DIFF = -124 half codes, with ERR
 low, exactly the codes of a measurement without the reset, so the reset is not reordered.
 
+Flow slack against the RDY pulse
+--------------------------------
+
+The flow bench takes its analog figures from the decision and loop decks, so its slack follows the RDY pulse. It
+was run with signoff sim (signoff/rutherm.toml, bench flow) on the flow build of commit 8702aed, and again in
+copies of the project whose loop delay has shorter ready-hold inverters: 0.8 um, 0.5 um, and 0.15 um, which is
+the planted fault short_ready_hold. The routed netlist is the same in every run. The constants that the
+constraints held before gave +0.89 ns of pulse-width slack with the fault applied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ready-hold inverters
+     - RDY pulse at the logic, ss_100C_1v60 / ss_n40C_1v60 / ff_n40C_1v95 (ns)
+     - Setup slack (ns)
+     - Pulse-width slack (ns)
+   * - 1.2 um, as built
+     - 2.04 / 1.89 / 0.95
+     - +0.128 / +0.486 / +0.376
+     - +1.66 / +1.62 / +0.91
+   * - 0.8 um
+     - 1.19 / 1.12 / 0.58
+     - -0.588 / +0.355 / +0.040
+     - +0.81 / +0.85 / +0.54
+   * - 0.5 um
+     - 0.61 / 0.61 / 0.31, never reaching 80 % of the supply
+     - none, the bench fails
+     - none
+   * - 0.15 um (short_ready_hold)
+     - never reaching half the supply
+     - none, the bench fails
+     - none
+
+With 0.8 um the DAC path misses setup at ss_100C_1v60, because the shorter hold also shortens the loop and the
+loop deck leaves 0.56 ns of margin instead of 1.28 ns. With 0.5 um and with the fault the deck gives no RDY edge
+to time, so the bench reports every corner as failed and exits with an error.
+
+Unknown TEST or TON at START
+----------------------------
+
+A testbench built on the logic bench's harness (not kept) started four measurements with one input unknown at the
+START edge and driven low eight CLK later, each followed by a normal measurement, then pulsed RST_N and measured
+once more. It was run in Icarus on the RTL and on the routed netlist of the flow build with the kit's functional
+cell models, at commit 8702aed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input at START
+     - RTL
+     - Routed netlist
+   * - TEST unknown (x or z)
+     - ENDA_HI, ENDB_HI, MUX_TEST and MUX_SWAP unknown, bridge and test inputs both counted as selected, D1 and
+       D2 up to one code off, DONE set; the next measurement is correct
+     - as the RTL
+   * - TON unknown (all bits x, or one bit z)
+     - the track counter holds an unknown count, the sequence stays in its track with no sample and no DONE,
+       and every later START is lost
+     - every output unknown from the first conversion on, and every later START is lost
+   * - RST_N after the above
+     - every output known, and the next measurement correct
+     - as the RTL
+
+A silicon input is never unknown, so these runs say only that simulation of a system must drive TEST and TON to
+known levels from START to DONE, as the port table requires.
+
 Comparator offset
 -----------------
 
-benches/blocks/comparator_offset.sp ramps the input through the loop-clocked comparator up and then down, at
-0.5645 VDD common mode, and takes the trip point as the mean of the two input levels at which the decision turns.
-Over 24 fixed-seed mismatch samples at typical (schematic comparator) the offset is -12.9 to +6.1 mV with a sigma
-of 4.85 mV. The drawn comparator adds 15 to 38 uV of its own. D1 - D2 cancels both.
+benches/blocks/comparator_offset.sp ramps the input through the loop-clocked comparator from -20 to +20 mV and back,
+at 0.5645 VDD common mode, and takes the trip point as the mean of the two input levels at which the decision
+turns. The row comparator_offset_spread of benches/blocks/blocks.toml takes its sigma over 24 fixed-seed mismatch
+samples of the extracted comparator at typical (signoff sim benches/blocks/blocks.toml comparator_offset --corner
+typical --samples 24, commit 41cd0a7): the offset is -16.4 to +13.9 mV with a sigma of 6.81 mV. Three of the 24
+lie beyond +/-12.5 mV, the reach of the ramp before, so the earlier 4.85 mV (schematic, 24 samples) read low. The
+drawn comparator without mismatch trips at +62 uV by the ramp, whose steps are 0.17 mV, and at +10 uV by the
+model bench's servo. D1 - D2 cancels all of it.
+
+Reference mismatch
+------------------
+
+The offset_spread row reads 1.74 LSB over the 24 mismatch samples of the CI run, while the kit's mismatch law for
+res_high_po (2.06 % um on the body and 6.3 % um on the head, w = 5.73 um, l = 173.13 um) gives each reference a
+sigma of 0.067 %. D1 - D2 moves by 2048 codes per unit of relative change of any one reference, so three
+independent references give 2048 x sqrt(3) x 0.067 % = 2.37 LSB. benches/blocks/reference_mismatch.sp computes
+the ideal D1 - D2 at 50 C from three replicas of the reference with the sensor at its 50 C value, and the row
+reference_spread of benches/blocks/blocks.toml takes its sigma through the same sampling as offset_spread
+(signoff sim benches/blocks/blocks.toml reference_mismatch --corner typical, commit 41cd0a7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Samples
+     - Sigma of one reference (%)
+     - Sigma of D1 - D2 (LSB)
+   * - 24
+     - 0.073
+     - 1.75
+   * - 300
+     - 0.066
+     - 2.35
+
+The 24 samples give 1.75 LSB, as the CI run does, and 300 give the law's value. The low figure is the draw of
+those 24 samples and not the circuit: in them the first and third references happen to be correlated by -0.48
+and the second and third by +0.26, where 300 samples show no correlation beyond 0.07. With one bridge added to the
+same deck, so that the draws fall on other devices, the same 24 samples give 2.96 LSB. The row holds against its
+4 LSB at the law's 2.37 LSB.
 
 Comparator and decision
 -----------------------
@@ -204,6 +312,11 @@ bench at 0.5645 VDD with the loop delay (decision.sp).
      - 1.01
 
 Every decision was correct, including 0.1 mV straight after a 10 mV decision of the other sign.
+
+The comparator configuration's decision bench (benches/comparator_decision.sp) now loads DEC with the routed
+logic's 46 fF, as the whole-circuit decision bench does. signoff run signoff/comparator.toml on commit 41cd0a7
+passed DRC, LVS and its row with the extracted comparator: the slower of the two decisions at 1 mV takes 1.36,
+2.15 and 0.97 ns at typical, slow and fast, against 1.28, 2.04 and 0.90 ns with the 15 fF before.
 
 Loop delay and loop margin
 --------------------------

@@ -217,6 +217,22 @@ Charge-injection step lost in rounding
    difference as a vector before measuring it, and measures across the capacitor (top minus bottom), which leaves
    out the recovery bump on the bridge node.
 
+DEC and RDY raced on the routed netlist
+   The reset bench run on the routed netlist read D1 = 511 where 528 was expected, in every measurement (18
+   failures). The kit's functional cell models have no delay and the behavioural comparator sets DEC and RDY in
+   the same instant, so RDY reached the SAR flip-flops through the clock tree before DEC had passed its input
+   buffers. The logic testbenches now delay RDY to the logic by 0.3 ns, as the ready buffer does.
+
+Replay annotated at its ports only
+   OpenSTA's read_vcd matched 67 variables of the first replay on the routed netlist, the ports, because it
+   annotates pins and the netlist's inner nets are not pins. The rest of the activity was propagated, and the
+   logic took 0.41 nJ instead of 0.48 nJ. The replay now records every cell's pins, and 1911 are annotated.
+
+Loop deck too short at -40 C
+   Run at ss, 1.60 V and -40 C, the conditions of the kit's ss_n40C_1v60 Liberty, the loop deck found no decision
+   after RDY within its 20 ns enable window. The flow's decks run at the specification's extremes instead (1.62 V
+   at 0 and 100 C, 1.98 V at 0 C), each timed with the kit's nearest Liberty.
+
 Model and noise
 ---------------
 
@@ -267,3 +283,16 @@ Forced net seen inside the logic
    Forcing a bench net on one output of the logic also forced the net inside it, because Icarus merges the nets of
    a port, so forcing SAMP_TOP made SAMP unknown too. The reset bench's unit test checks that the forced output is
    named among the unknown ones rather than that it is the only one.
+
+Comparator offset of the wrong sign in the model
+   The model bench handed the model the comparator's trip point as its offset. The model adds its offset to the
+   comparator's input, so it decided as if the trip point were mirrored about zero. The trip point of the nominal
+   comparator is tens of microvolts, a tenth of a code, and the linearity over offsets covers a whole code, so no
+   figure moved visibly. The bench now hands over the negative of the trip point (tests/test_model_agreement.py).
+
+Worst offset phase missed by eight steps
+   With eight comparator offsets across one code, the model bench read 0.45 LSB of linearity over offsets at
+   typical, as for the nominal circuit. With the trip point found by the servo on the cells, the same sweep starts
+   at another offset and read 0.95 LSB: one step fell where only the 50 C point moves by half a code, the case that
+   the slow linearity run with -61 uV shows on the transistors (doc/block_runs.rst). The steps were too coarse to
+   be sure of finding that phase, so the sweep now has 16.
