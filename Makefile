@@ -42,6 +42,7 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
+	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
 	test -s $@
 

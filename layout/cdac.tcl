@@ -15,40 +15,35 @@ source [file join [file dirname [info script]] draw.tcl]
 set px 2.74
 set py 3.04
 set x0 6.37
-set ring_y 41.0
+set ring_y 39.0
 set rail_vss 9.25
 set middle 32
 set service 36
-set slots {-0.6 -0.2 0.2 -1.0 1.0}
 
 proc column_x {j} { global x0 px; expr {$x0 + $j * $px} }
 proc row_y {i} { global ring_y py; expr {$ring_y + ($i + 1) * $py} }
-set tie_y 0.865
 
-# unit cells, centred on the capacitor
-# the bottom plate carries a tab for its via to the tie below; the tie spans the cell but for 0.07 um at each end,
-# so that neighbours of one net are joined by a bridge and neighbours of two nets stay apart
-# the row strap of the top plates runs in the gap above the row, over a VSS line of second metal that shields the
-# spines below it; a strap over the units themselves couples to every spine that passes under them
+# top-plate straps run down every other gap between columns, so each unit has a strap on one side and a free gap
+# on the other: the gaps left of even columns in the left half and left of odd columns in the right half
+proc strap_left {j} {
+    global middle
+    expr {$j < $middle ? $j % 2 == 0 : $j % 2 == 1}
+}
+
+# the side away from a column's strap, +1 or -1, where ladders, tabs and joins are placed
+proc far {j} { expr {[strap_left $j] ? 1 : -1} }
+
+# unit cells, centred on the capacitor, with the strap on the left
+# the top-plate contact is one minimum cut at the strap side of the capacitor, because the kit's extraction
+# counts every fourth-metal edge over the bottom plate, MIM or not, as coupling to the bottom plate
 proc plate {} {
-    global px
-    rect m3 -0.765 -0.765 0.765 1.07
+    rect m3 -0.765 -0.765 0.765 0.765
     rect capm -0.625 -0.625 0.625 0.625
-    rect mimcc -0.36 -0.36 0.36 0.36
-    rect m4 -0.38 -0.38 0.38 0.38
-    rect m2 [expr {-0.5 * $px}] 1.155 [expr {0.5 * $px}] 2.275
 }
 
-proc tie {} {
-    global tie_y
-    via2 0.55 $tie_y
-    rect m2 -1.3 [expr {$tie_y - 0.15}] 1.3 [expr {$tie_y + 0.15}]
-}
-
-proc strap {} {
-    global px
-    rect m4 -0.2 0 0.2 1.87
-    rect m4 [expr {-0.5 * $px}] 1.47 [expr {0.5 * $px}] 1.87
+proc contact {} {
+    rect mimcc -0.485 0.14 -0.165 0.46
+    rect m4 -0.55 0.075 -0.1 0.525
 }
 
 # the comment layer, which is not written to the GDS, gives each cell the pitch that its arrays take
@@ -56,37 +51,41 @@ proc make_cell {name body} {
     global top px py
     cellname create $name
     load $name
-    rect comment [expr {-0.5 * $px}] -0.765 [expr {0.5 * $px}] [expr {$py - 0.765}]
+    rect comment [expr {-0.5 * $px}] [expr {-0.5 * $py}] [expr {0.5 * $px}] [expr {0.5 * $py}]
     uplevel #0 $body
     load $top
 }
 
-# sampling and switched units
 make_cell unit {
     plate
-    strap
-    tie
+    contact
+    rect m4 -1.37 0.15 -0.55 0.45
 }
 
-# dummy: top plate tied to the bottom plate, and that to the tie
+# dummy: top plate tied to the bottom plate through a tab above it
 make_cell dummy {
     plate
-    via3 -0.45 $tie_y
-    rect m4 -0.615 0 -0.285 1.03
-    tie
+    contact
+    rect m3 -0.515 0.7 -0.135 1.025
+    via3 -0.325 0.865
+    rect m4 -0.49 0.3 -0.16 0.865
 }
 
-# half unit: the lower unit's bottom plate on the tie, the upper unit's on the strap of column 31
+# half unit: centred contacts, so that the middle node joins the two units straight up the column
 make_cell half_low {
     plate
-    tie
+    rect mimcc -0.36 -0.36 0.36 0.36
+    rect m4 -0.38 -0.38 0.38 0.38
 }
 
+# the upper unit's bottom plate is the top plate, through a tab to the strap on its left
 make_cell half_high {
     plate
-    via3 -0.45 $tie_y
-    rect m4 -0.615 0.7 -0.285 1.87
-    rect m4 -1.37 1.47 -0.285 1.87
+    rect mimcc -0.36 -0.36 0.36 0.36
+    rect m4 -0.38 -0.38 0.38 0.38
+    rect m3 -0.64 0.7 -0.26 1.025
+    via3 -0.45 0.865
+    rect m4 -1.37 0.715 -0.285 1.015
 }
 
 # floorplan, in the n side's segment names
@@ -98,11 +97,12 @@ set orbits {
     U1 {6 6} U2 {6 7} U3 {6 8} U4 {5 6} U5 {5 7} U6 {5 8} U7 {5 9}
 }
 array set net {}
-for {set i 0} {$i < 64} {incr i} {
-    for {set j 0} {$j <= 64} {incr j} {
-        if {$j != $middle} { set net($i,$j) S }
+for {set i -1} {$i <= 64} {incr i} {
+    for {set j -1} {$j <= 65} {incr j} {
+        set net($i,$j) [expr {$i < 0 || $i > 63 || $j < 0 || $j > 64 || $j == $middle ? "VSS" : "S"}]
     }
 }
+foreach i [list $service [expr {$service + 1}] [expr {$service + 2}]] { unset net($i,$middle) }
 set tiles {}
 foreach {segment start} $orbits {
     lassign $start tr tc
@@ -138,34 +138,9 @@ foreach {segment i0 i1 j0 j1} $centre {
     }
 }
 
-# routing pieces: each gets one spine, a vertical first-metal line from its top row down to its bus track
-# with a via onto the tie of each of its rows
-set pieces {}
-foreach {segment i0 i1 j0 j1} $centre {
-    set rows {}
-    for {set i $i0} {$i <= $i1} {incr i} { lappend rows $i }
-    set columns {}
-    for {set j $j0} {$j <= $j1} {incr j} { lappend columns $j }
-    lappend pieces $segment $rows $columns
-}
-foreach {segment tr tc} $tiles {
-    set rows {}
-    for {set i [expr {4 * $tr}]} {$i < 4 * $tr + 4} {incr i} { lappend rows $i }
-    set columns {}
-    for {set j [tile_column $tc]} {$j < [tile_column $tc] + 4} {incr j} { lappend columns $j }
-    lappend pieces $segment $rows $columns
-}
-
-# sampling units: one spine in each tile column, with a via in every row where its column samples only
-for {set tc 0} {$tc < 16} {incr tc} {
-    set columns {}
-    for {set j [tile_column $tc]} {$j < [tile_column $tc] + 4} {incr j} { lappend columns $j }
-    lappend pieces S sampling $columns
-}
-
 # bus tracks below the array, one a net, and the crossing tracks below the drivers, one a switched pair
 set bus_order {S U1 U2 U3 U4 U5 U6 U7 B5 B4 B3 B2 B1 B0 L H VDD SAMPB VSS}
-proc bus_y {name} { global bus_order; expr {27.8 + 0.6 * [lsearch $bus_order $name]} }
+proc bus_y {name} { global bus_order; expr {27.8 + 0.5 * [lsearch $bus_order $name]} }
 set pairs {U1 U2 U3 U4 U5 U6 U7 B5 B4 B3 B2 B1 B0}
 proc cross_y {name} { global pairs; expr {1.0 + 0.6 * [lsearch $pairs $name]} }
 
@@ -178,120 +153,228 @@ proc bus_point {name x} {
     via1 $x [bus_y $name] v h
 }
 
-# spines
-proc spine {name x bottom top vias} {
-    global tie_y
-    rect m1 [expr {$x - 0.08}] $bottom [expr {$x + 0.08}] $top
-    foreach i $vias {
-        via1 $x [expr {[row_y $i] + $tie_y}] v h
-    }
-}
-
-proc spine_down {name j slot vias} {
-    global tie_y
-    set x [expr {[column_x $j] + $slot}]
-    set top [expr {[row_y [tcl::mathfunc::max {*}$vias]] + $tie_y + 0.16}]
-    set bottom [expr {[bus_y $name] - 0.16}]
-    spine $name $x $bottom $top $vias
-    bus_point $name $x
-}
-
-# one array of a unit cell over columns j0 to j1 and rows i0 to i1
-proc place {name j0 j1 i0 i1} {
-    global mirror px py
-    if {$mirror > 0} {
-        set x [column_x $j0]
-        set orient 0
-    } else {
-        set x [expr {-[column_x $j1]}]
-        set orient h
-    }
+# one column of a unit cell over rows i0 to i1, flipped where its strap is on the right
+proc place {name j i0 i1 flip} {
+    global mirror
+    set x [expr {$mirror * [column_x $j]}]
+    set orient [expr {($mirror < 0) != $flip ? "h" : 0}]
     box values 0 0 0 0
     getcell $name $orient child 0 0 parent [grid $x] [grid [row_y $i0]]
-    set id [format "%s_%d_%d_%d" $name [expr {$mirror > 0}] $j0 $i0]
+    set id [format "%s_%d_%d_%d" $name [expr {$mirror > 0}] $j $i0]
     identify $id
-    if {$j1 > $j0 || $i1 > $i0} {
+    if {$i1 > $i0} {
         select cell $id
-        array [expr {$j1 - $j0 + 1}] [expr {$i1 - $i0 + 1}]
+        array 1 [expr {$i1 - $i0 + 1}]
         select clear
     }
 }
 
-proc bridge {i j} {
-    global tie_y
-    set x [expr {[column_x $j] + 1.37}]
-    set y [expr {[row_y $i] + $tie_y}]
-    rect m2 [expr {$x - 0.12}] [expr {$y - 0.15}] [expr {$x + 0.12}] [expr {$y + 0.15}]
+# bottom-plate wiring in third metal: ladders between units of one net in a column, and joins across a free gap
+# a ladder is wide enough to cover the two spine slots on its side, because a spine in an open gap couples to the
+# strap beside it; the dummies' ladders are narrow, clear of their tabs
+proc ladder {i j {inner 0.105}} {
+    set x [column_x $j]
+    set f [far $j]
+    rect m3 [expr {$x + $inner * $f}] [expr {[row_y $i] + 0.7}] [expr {$x + 0.6 * $f}] [expr {[row_y [expr {$i + 1}]] - 0.7}]
+}
+
+proc join_free {i j} {
+    set y [row_y $i]
+    rect m3 [expr {[column_x $j] + 0.7}] [expr {$y - 0.6}] [expr {[column_x [expr {$j + 1}]] - 0.7}] [expr {$y - 0.3}]
+}
+
+# a tab below the plate at its far side, with a cut to second metal
+proc tab {i j name} {
+    global tabs lines
+    if {[info exists tabs($i,$j)]} { return }
+    set tabs($i,$j) 1
+    set x [expr {[column_x $j] + 0.45 * [far $j]}]
+    set y [expr {[row_y $i] - 0.865}]
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {[row_y $i] - 0.7}]
+    via2 $x $y
+    lappend lines($i,0) [list [expr {$x - 0.185}] [expr {$x + 0.185}] $name]
+}
+
+# second metal in the gap below row i from x0 to x1, on the track by the tabs (0) or the one below it (1)
+proc track_y {i track} { expr {[row_y $i] - 0.865 - 0.7 * $track} }
+
+proc gap_line {i x0 x1 name {track 0}} {
+    global lines
+    set y [track_y $i $track]
+    set a [expr {min($x0, $x1) - 0.185}]
+    set b [expr {max($x0, $x1) + 0.185}]
+    rect m2 $a [expr {$y - 0.14}] $b [expr {$y + 0.14}]
+    lappend lines($i,$track) [list $a $b $name]
+}
+
+# whether a line in the gap below row i from x0 to x1 keeps its spacing to the lines of other nets there
+proc gap_free {i x0 x1 name track} {
+    global lines
+    if {![info exists lines($i,$track)]} { return 1 }
+    set a [expr {min($x0, $x1) - 0.185 - 0.14}]
+    set b [expr {max($x0, $x1) + 0.185 + 0.14}]
+    foreach line $lines($i,$track) {
+        lassign $line c d other
+        if {$other ne $name && $a < $d && $c < $b} { return 0 }
+    }
+    return 1
+}
+
+# a join across a strap gap: second metal between the two tabs, below the units' row, where it crosses the strap
+# and no spine
+proc join_strap {i j name} {
+    tab $i $j $name
+    tab $i [expr {$j + 1}] $name
+    gap_line $i [expr {[column_x $j] + 0.45 * [far $j]}] [expr {[column_x [expr {$j + 1}]] + 0.45 * [far [expr {$j + 1}]]}] $name
+}
+
+# spines: first-metal lines under the plates, from a unit's tab down to the bus track, in one of two slots of
+# the column under its ladders; the two spines of a column lie side by side, which keeps one edge of each off the
+# substrate
+set slots {0.525 0.175}
+
+# a spine from the tab of unit i j to the slot at x, along the gap on the given track
+proc spine {name i j x {track 0}} {
+    set xt [expr {[column_x $j] + 0.45 * [far $j]}]
+    tab $i $j $name
+    if {$track > 0} {
+        rect m2 [expr {$xt - 0.14}] [expr {[track_y $i $track] - 0.14}] [expr {$xt + 0.14}] [expr {[track_y $i 0] + 0.14}]
+    }
+    gap_line $i $xt $x $name $track
+    set y [track_y $i $track]
+    via1 $x $y v h
+    rect m1 [expr {$x - 0.07}] [expr {[bus_y $name] - 0.16}] [expr {$x + 0.07}] [expr {$y + 0.16}]
+    bus_point $name $x
+}
+
+# connected groups of one net, joined at the lowest row that two neighbouring column runs share
+proc find {cell} {
+    global parent
+    while {$parent($cell) ne $cell} { set cell $parent($cell) }
+    return $cell
 }
 
 proc array_side {side} {
-    global mirror net pieces slots middle service tie_y px py
+    global mirror net middle service px py slots tabs lines parent ring_y rail_vss
     set mirror [expr {$side eq "p" ? -1 : 1}]
+    array unset tabs
+    array unset lines
 
     # units, dummies and the half unit
-    place unit 0 31 0 63
-    place unit 33 64 0 63
-    place dummy -1 65 -1 -1
-    place dummy -1 65 64 64
-    place dummy -1 -1 0 63
-    place dummy 65 65 0 63
-    place dummy $middle $middle 0 [expr {$service - 1}]
-    place dummy $middle $middle [expr {$service + 3}] 63
-    place half_low $middle $middle [expr {$service + 1}] [expr {$service + 1}]
-    place half_high $middle $middle [expr {$service + 2}] [expr {$service + 2}]
+    for {set j 0} {$j <= 64} {incr j} {
+        if {$j != $middle} { place unit $j 0 63 [expr {![strap_left $j]}] }
+    }
+    for {set j -1} {$j <= 65} {incr j} {
+        place dummy $j -1 -1 0
+        place dummy $j 64 64 0
+    }
+    place dummy -1 0 63 0
+    place dummy 65 0 63 0
+    place dummy $middle 0 [expr {$service - 1}] 0
+    place dummy $middle [expr {$service + 3}] 63 0
+    place half_low $middle [expr {$service + 1}] [expr {$service + 1}] 0
+    place half_high $middle [expr {$service + 2}] [expr {$service + 2}] 0
 
-    # ties of one net joined along each row
-    for {set i 0} {$i < 64} {incr i} {
-        for {set j 0} {$j < 64} {incr j} {
-            if {[info exists net($i,$j)] && [info exists net($i,[expr {$j + 1}])] &&
-                $net($i,$j) eq $net($i,[expr {$j + 1}])} {
-                bridge $i $j
-            }
+    # ladders, and the groups that they make
+    array unset parent
+    foreach cell [array names net] { set parent($cell) $cell }
+    foreach cell [array names net] {
+        lassign [split $cell ,] i j
+        set above "[expr {$i + 1}],$j"
+        if {[info exists net($above)] && $net($above) eq $net($cell)} {
+            ladder $i $j [expr {$net($cell) eq "VSS" ? 0.3 : 0.105}]
+            set parent([find $above]) [find $cell]
         }
     }
-    foreach i {-1 64} {
-        for {set j -1} {$j < 65} {incr j} { bridge $i $j }
-    }
 
-    # dummy spines: the ring columns and the lower middle column down to the bus, the upper middle column up
-    # to the ring
-    set ring {}
-    for {set i -1} {$i <= 64} {incr i} { lappend ring $i }
-    spine_down VSS -1 -0.2 $ring
-    spine_down VSS 65 -0.2 $ring
-
-    # the VSS lines in the gaps between rows end on the ring spines
-    foreach j {-1 65} {
-        set x [expr {[column_x $j] - 0.2}]
-        rect m1 [expr {$x - 0.08}] [row_y 64] [expr {$x + 0.08}] [expr {[row_y 64] + 1.875}]
-    }
+    # joins, lowest rows first; the dummy rows are joined across every gap, since no strap reaches them
     for {set i -1} {$i <= 64} {incr i} {
-        set y [expr {[row_y $i] + 1.715}]
-        via1 [expr {[column_x -1] - 0.2}] $y v h
-        via1 [expr {[column_x 65] - 0.2}] $y v h
+        for {set j -1} {$j < 65} {incr j} {
+            set a "$i,$j"
+            set b "$i,[expr {$j + 1}]"
+            if {![info exists net($a)] || ![info exists net($b)] || $net($a) ne $net($b)} { continue }
+            if {[find $a] eq [find $b]} { continue }
+            if {$i < 0 || $i > 63 || ![strap_left [expr {$j + 1}]]} {
+                join_free $i $j
+            } else {
+                join_strap $i $j $net($a)
+            }
+            set parent([find $b]) [find $a]
+        }
     }
-    set lower {}
-    for {set i 0} {$i < $service} {incr i} { lappend lower $i }
-    spine_down VSS $middle -1.0 $lower
-    set upper {}
-    for {set i [expr {$service + 3}]} {$i <= 64} {incr i} { lappend upper $i }
-    set x [expr {[column_x $middle] - 1.0}]
-    spine VSS $x [expr {[row_y [lindex $upper 0]] + $tie_y - 0.16}] [expr {[row_y 64] + $tie_y + 0.16}] $upper
+
+    # one spine for each group, from its lowest row, the narrowest groups first and the sampling units last; a group whose own columns are full
+    # reaches a slot up to six columns away along the gap below it
+    array set used {}
+    set roots {}
+    foreach cell [array names net] {
+        if {$net($cell) eq "VSS"} { continue }
+        set root [find $cell]
+        lassign [split $cell ,] i j
+        if {![info exists lowest($root)] || $i < $lowest($root)} {
+            set lowest($root) $i
+            set cells($root) {}
+        }
+        if {$i == $lowest($root)} { lappend cells($root) $j }
+        if {[lsearch $roots $root] < 0} { lappend roots $root }
+    }
+    set order {}
+    foreach root $roots {
+        lappend order [list [expr {($net($root) eq "S") * 10000 + [llength $cells($root)] * 100 + $lowest($root)}] $root]
+    }
+    foreach item [lsort -integer -index 0 $order] {
+        set root [lindex $item 1]
+        set i $lowest($root)
+        set best ""
+        foreach j [lsort -integer $cells($root)] {
+            for {set k [expr {$j - 6}]} {$k <= $j + 6} {incr k} {
+                if {$k < 0 || $k > 64 || $k == $middle || ($k < $middle) != ($j < $middle)} { continue }
+                if {[column_x $k] < 13.0} { continue }
+                set count [llength [array names used $k,*]]
+                if {$count >= [llength $slots]} { continue }
+                set slot [lindex $slots $count]
+                set x [expr {[column_x $k] + $slot * [far $k]}]
+                foreach track {0 1} {
+                    if {![gap_free $i [expr {[column_x $j] + 0.45 * [far $j]}] $x $net($root) $track]} { continue }
+                    set cost [expr {abs($k - $j) * 10 + $track * 5 - $count}]
+                    if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $j $k $slot $x $track] }
+                }
+            }
+        }
+        if {$best eq ""} { error "no free slot for the group of $root" }
+        lassign $best cost j k slot x track
+        set used($k,$slot) 1
+        spine $net($root) $i $j $x $track
+        puts "SPINE $side $net($root) row $i unit $j column $k slot $slot track $track"
+    }
+
+    # the ring to VSS at both lower corners
+    spine VSS -1 -1 [expr {[column_x -1] - 0.175 * [far -1]}]
+    spine VSS -1 65 [expr {[column_x 65] - 0.175 * [far 65]}]
 
     # half unit above the centre block, so that the upper unit's bottom plate, which is the top plate, is beside
     # unary tiles and not beside small binary segments; its lower bottom plate on NH (n side) or VDD (p side),
     # its reset switch in the free place below it
+    # the lower plate's line runs in second metal past the reset switch and the supply lines, and drops to first
+    # metal right of them below the array
     set xm [column_x $middle]
     set low [expr {$service + 1}]
     set ys [row_y $service]
-    if {$side eq "n"} {
-        spine_down H $middle 1.0 [list $low]
-        set x [expr {$xm - 0.6}]
-        rect m1 [expr {$x - 0.08}] [expr {[bus_y VDD] - 0.16}] [expr {$x + 0.08}] [expr {$ys - 0.1}]
-        bus_point VDD $x
-    } else {
-        spine_down VDD $middle -0.6 [list $low]
-    }
+    set bottom [expr {$side eq "n" ? "H" : "VDD"}]
+    set x [expr {$xm - 0.4}]
+    set yt [expr {[row_y $low] - 0.865}]
+    rect m3 [expr {$x - 0.165}] [expr {$yt - 0.165}] [expr {$x + 0.165}] [expr {[row_y $low] - 0.7}]
+    via2 $x $yt
+    set yd [expr {$ring_y - 1.5}]
+    rect m2 [expr {$x - 0.07}] [expr {$yd - 0.14}] [expr {$x + 0.07}] [expr {$yt + 0.14}]
+    set xd [expr {$xm + 0.45}]
+    rect m2 [expr {$x - 0.07}] [expr {$yd - 0.14}] [expr {$xd + 0.16}] [expr {$yd + 0.14}]
+    via1 $xd $yd v h
+    rect m1 [expr {$xd - 0.07}] [expr {[bus_y $bottom] - 0.16}] [expr {$xd + 0.07}] [expr {$yd + 0.16}]
+    bus_point $bottom $xd
+    set x [expr {$xm - 0.6}]
+    rect m1 [expr {$x - 0.08}] [expr {[bus_y VDD] - 0.16}] [expr {$x + 0.08}] [expr {$ys - 0.1}]
+    bus_point VDD $x
     set x [expr {$xm - 0.2}]
     rect m1 [expr {$x - 0.08}] [expr {[bus_y SAMPB] - 0.16}] [expr {$x + 0.08}] [expr {$ys - 1.0}]
     bus_point SAMPB $x
@@ -301,43 +384,22 @@ proc array_side {side} {
     rect m4 [expr {$xm - 0.2}] [expr {[row_y $low] + 0.3}] [expr {$xm + 0.2}] [expr {[row_y $low] + $py - 0.3}]
     rect m4 [expr {$xm + 0.02}] [expr {$ys + 0.65}] [expr {$xm + 0.38}] [expr {[row_y $low] - 0.2}]
 
-    # spines of the switched and sampling units; each takes a slot that no other spine of its column holds
-    array set used {}
-    foreach {segment rows columns} $pieces {
-        set order [expr {$segment eq "S" ? [lreverse $slots] : $slots}]
-        set done 0
-        foreach slot $order {
-            foreach j $columns {
-                if {[info exists used($j,$slot)]} { continue }
-                if {$rows eq "sampling"} {
-                    set vias {}
-                    for {set i 0} {$i < 64} {incr i} {
-                        if {$net($i,$j) eq "S"} { lappend vias $i }
-                    }
-                } else {
-                    set vias $rows
-                }
-                set used($j,$slot) 1
-                spine_down $segment $j $slot $vias
-                set done 1
-                break
-            }
-            if {$done} { break }
+    # top plate: the straps join above the last row and leave down the gap left of column 0, which runs straight
+    # to the port over a VSS shield of third metal; the drivers keep 8 um away from it, because Magic couples edges
+    # up to 8 um apart
+    set yj [expr {[row_y 63] + 0.5 * $py}]
+    set y0 [expr {[row_y 0] + 0.15}]
+    for {set j 0} {$j <= 65} {incr j} {
+        set left [expr {$j - 1}]
+        if {($j != $middle && $j <= 64 && [strap_left $j]) || ($left != $middle && $left >= 0 && ![strap_left $left])} {
+            set x [expr {[column_x $j] - 0.5 * $px}]
+            rect m4 [expr {$x - 0.15}] [expr {$j == 0 ? 0 : $y0}] [expr {$x + 0.15}] [expr {$yj + 0.15}]
         }
-        if {!$done} { error "no free slot for $segment in columns $columns" }
     }
-
-    # top plate: row straps end on a bus at the inner and at the outer edge, joined above the last row, where
-    # only dummy spines pass; the inner bus runs straight down to the port over a VSS shield of third metal, and
-    # the drivers keep 8 um away from it, because Magic couples edges up to 8 um apart
     set xi [expr {[column_x 0] - 0.5 * $px}]
     set xo [expr {[column_x 64] + 0.5 * $px}]
-    set yj [expr {[row_y 63] + 1.67}]
-    rect m4 [expr {$xi - 0.25}] 0 [expr {$xi + 0.25}] [expr {$yj + 0.2}]
-    rect m4 [expr {$xo - 0.25}] [expr {[row_y 0] + 1.47}] [expr {$xo + 0.25}] [expr {$yj + 0.2}]
-    rect m4 $xi [expr {$yj - 0.2}] $xo [expr {$yj + 0.2}]
-    pin TOP[string toupper $side] m4 [expr {$xi - 0.25}] 0 [expr {$xi + 0.25}] 0.5
-    global rail_vss ring_y
+    rect m4 [expr {$xi - 0.15}] [expr {$yj - 0.15}] [expr {$xo + 0.15}] [expr {$yj + 0.15}]
+    pin TOP[string toupper $side] m4 [expr {$xi - 0.15}] 0 [expr {$xi + 0.15}] 0.5
     rect m3 2.9 0 12.5 [expr {$ring_y - 2.0}]
     via1 $xi $rail_vss v h
     via2 $xi $rail_vss
@@ -669,14 +731,14 @@ foreach key [array names bus_x] {
     }
     set mirror $side
     set y [bus_y $name]
-    rect m2 [expr {[tcl::mathfunc::min {*}$bus_x($key)] - 0.2}] [expr {$y - 0.15}] \
-        [expr {[tcl::mathfunc::max {*}$bus_x($key)] + 0.2}] [expr {$y + 0.15}]
+    rect m2 [expr {[tcl::mathfunc::min {*}$bus_x($key)] - 0.2}] [expr {$y - 0.07}] \
+        [expr {[tcl::mathfunc::max {*}$bus_x($key)] + 0.2}] [expr {$y + 0.07}]
 }
 set mirror 1
 foreach name [array names shared] {
     set y [bus_y $name]
-    rect m2 [expr {[tcl::mathfunc::min {*}$shared($name)] - 0.2}] [expr {$y - 0.15}] \
-        [expr {[tcl::mathfunc::max {*}$shared($name)] + 0.2}] [expr {$y + 0.15}]
+    rect m2 [expr {[tcl::mathfunc::min {*}$shared($name)] - 0.2}] [expr {$y - 0.07}] \
+        [expr {[tcl::mathfunc::max {*}$shared($name)] + 0.2}] [expr {$y + 0.07}]
 }
 
 # crossing tracks: each switched pair's d_n from its n-side inverter to the p-side inverter
