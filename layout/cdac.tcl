@@ -171,7 +171,8 @@ proc place {name j i0 i1 flip} {
 
 # bottom-plate wiring in third metal: ladders between units of one net in a column, and joins across a free gap
 # a ladder is wide enough to cover the two spine slots on its side, because a spine in an open gap couples to the
-# strap beside it; the dummies' ladders are narrow, clear of their tabs
+# strap beside it; the dummies' ladders are narrow, clear of their tabs, but for those of the middle column, which
+# span it to cover the lines of the half unit
 proc ladder {i j {inner 0.105}} {
     set x [column_x $j]
     set f [far $j]
@@ -282,7 +283,11 @@ proc array_side {side} {
         lassign [split $cell ,] i j
         set above "[expr {$i + 1}],$j"
         if {[info exists net($above)] && $net($above) eq $net($cell)} {
-            ladder $i $j [expr {$net($cell) eq "VSS" ? 0.3 : 0.105}]
+            if {$j == $middle} {
+                ladder $i $j -0.6
+            } else {
+                ladder $i $j [expr {$net($cell) eq "VSS" ? 0.3 : 0.105}]
+            }
             set parent([find $above]) [find $cell]
         }
     }
@@ -355,8 +360,8 @@ proc array_side {side} {
     # half unit above the centre block, so that the upper unit's bottom plate, which is the top plate, is beside
     # unary tiles and not beside small binary segments; its lower bottom plate on NH (n side) or VDD (p side),
     # its reset switch in the free place below it
-    # the lower plate's line runs in second metal past the reset switch and the supply lines, and drops to first
-    # metal right of them below the array
+    # the lower plate's line runs in second metal past the reset switch, then in first metal down the middle of the
+    # column, where the straps on both sides are farthest and the dummies' ladders cover it
     set xm [column_x $middle]
     set low [expr {$service + 1}]
     set ys [row_y $service]
@@ -365,9 +370,9 @@ proc array_side {side} {
     set yt [expr {[row_y $low] - 0.865}]
     rect m3 [expr {$x - 0.165}] [expr {$yt - 0.165}] [expr {$x + 0.165}] [expr {[row_y $low] - 0.7}]
     via2 $x $yt
-    set yd [expr {$ring_y - 1.5}]
+    set yd [expr {$ys - 1.75}]
     rect m2 [expr {$x - 0.07}] [expr {$yd - 0.14}] [expr {$x + 0.07}] [expr {$yt + 0.14}]
-    set xd [expr {$xm + 0.45}]
+    set xd [expr {$xm + 0.2}]
     rect m2 [expr {$x - 0.07}] [expr {$yd - 0.14}] [expr {$xd + 0.16}] [expr {$yd + 0.14}]
     via1 $xd $yd v h
     rect m1 [expr {$xd - 0.07}] [expr {[bus_y $bottom] - 0.16}] [expr {$xd + 0.07}] [expr {$yd + 0.16}]
