@@ -102,22 +102,57 @@ The DAC is drawn by layout/cdac.tcl. Each side is an array of 4096 units in 64 r
 the comparator's axis, with a ring of dummy units and a middle column that holds the half unit, its reset switch and
 dummies. Each unary segment is four tiles of 4 x 4 units, placed as one orbit under a quarter turn about the array
 centre, so every segment is point-symmetric about it. The binary segments and L fill an 8 x 8 block at the centre,
-the half unit sits in the middle column just above it, and the sampling-only units fill the rest. All units are
-one cell arrayed: the capacitor with its top-plate contact, the bottom plate with a tab and a via to a second-metal
-tie, the row strap of the top plate in the gap above the row, and a VSS line of second metal under that strap.
-Neighbouring ties of one net are joined by a bridge, and each group reaches its bus track below the array through
-one first-metal spine under the plates. The VSS lines stop the straps from coupling to the spines that pass under
-them, which would otherwise add about 0.1 fF to a single unit 30 rows from the edge. Dummy units have both plates on
-VSS, so LVS drops them. The top plate leaves at the array's inner edge and runs down to its port over a VSS shield,
-and the drivers, placed in the sampler's column order along the bottom edge, keep 8 um from it.
+the half unit sits in the middle column just above it, and the sampling-only units fill the rest.
 
-Every unit, with the parasitics that Magic extracts, couples 0.32 fF from its bottom plate to the top plate and
-0.8 fF to VSS. Because every unit is the same cell, the extracted weights of the unary segments and B5 lie within
-0.03 LSB of 64 and 32 units at every corner (segment_weight in signoff/cdac.toml, from the extracted layout), with
-one LSB the mean unit step of the segments below. B0 and L alone read 1.002 to 1.004 units, from their 30-row
-spines, and the half step is 0.49 of a unit. The cell is 371.7 x 240.9 um. Extracting it with LVS takes 15.5 s of
-CPU time, and the netlist holds 8842 capacitor units (646 of them shorted dummies), 415 MOSFETs and 2079 wiring
-capacitors.
+Every unit is the same cell, which holds the capacitor on its third-metal bottom plate, one minimum top-plate cut
+at the side of the capacitor and a fourth-metal stub to a strap. The straps run down every other gap between
+columns and join above the last row, so each unit has a strap on one side and an open gap on the other. Magic
+counts fourth metal over a bottom plate as coupling to it, MIM or not, so no other top-plate metal crosses a unit.
+Units of one net in a column are joined by third-metal ladders in the gaps between rows, on the side away from the
+strap, and neighbouring columns of one net by a third-metal join across an open gap or a second-metal join under a
+strap, at the lowest row that they share. Each group so joined reaches its bus track below the array through one
+first-metal spine under the plates. A column holds at most two spines, side by side under its ladders, which keep
+them from the straps, and a group whose own columns are full reaches a free column along the gap below it. No VSS
+shape lies inside the array. Dummy units have both plates on VSS, so LVS drops them. The half unit's lower plate
+leaves down the middle of its column, under dummy ladders that span the column. The top plate leaves down the gap
+left of column 0 straight to its port over a VSS shield, and the drivers keep 8 um from it.
+
+The wiring capacitance that Magic extracts for one side is given below, with its share per unit. The top-plate
+figure is the coupling from the bottom nets to their own top plate beyond the MIM model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - To VSS
+     - To the top plate
+   * - PS, 3584 units
+     - 487 fF (0.136 fF a unit)
+     - 554 fF (0.154 fF a unit)
+   * - PU1 to PU7, 64 units each
+     - 25 to 29 fF (0.39 to 0.45 fF a unit)
+     - 10.2 to 10.3 fF
+   * - PB5 to PL
+     - 14.4 fF (B5) to 5.7 fF (B0)
+     - 0.16 to 0.19 fF a unit
+   * - TOPP
+     - 278 fF
+     -
+
+Of a unit's 0.29 fF, the plate over the substrate takes 0.09 fF, its ladder 0.04 fF, the top contact 0.08 fF and
+the strap beside it 0.07 fF, from single-cell and small-array extractions. The spines and bus tracks add the rest,
+about 190 fF a side. The extracted weights of the unary segments and B5 lie within 0.07 LSB of 64 and 32 units at
+every corner (segment_weight in signoff/cdac.toml), with one LSB the mean unit step of the segments below. B0 and L
+read 1.001 to 1.009 units, and the half step is 0.56 to 0.60 of a unit, because the half unit's lower plate faces a
+strap on each side. The cell is 370.5 x 237.6 um. Extracting it with LVS takes 11.8 s of CPU time, and the netlist
+holds 8842 capacitor units (646 of them shorted dummies), 415 MOSFETs and 2073 wiring capacitors.
+
+With the extracted DAC, the whole circuit settles the bridge to 9.25 tau at slow (conversion bench, one run of
+signoff sim at slow) against 9.58 for the schematic DAC, above the limit of 9 but short of 9.4. At typical it
+settles to 13.6 tau and takes 1.502 nJ per measurement. The DAC's parasitics hold 1.38 pF on each bridge output, of
+which 0.75 pF goes to VSS and 0.64 pF to the top plate, against the 0.66 pF that the schematic estimated for its
+wire loads. The sampler, the test mux and the bridge switches hold about 2 pF more, beside the 20.4 pF of MIM units
+at cap high.
 
 The pictures below are made from the built layouts by layout/render.py (make pictures).
 

@@ -399,6 +399,6 @@ Review of the plan after the specification
        configuration that lists the DAC extracts it again.
      - Serious
      - The DAC is one unit cell arrayed, with the bottom-plate routing below the plates and the top-plate straps
-       in the gaps between rows. The whole cell, 8842 units and 415 MOSFETs, extracts with LVS in 15.5 s of CPU
+       in the gaps between columns. The whole cell, 8842 units and 415 MOSFETs, extracts with LVS in 11.8 s of CPU
        time, because signoff flattens it first and the flat extraction itself is fast.
-     - /usr/bin/time -v signoff extract signoff/cdac.toml cdac (15.2 s user, 0.3 s sys).
+     - /usr/bin/time -v signoff extract signoff/cdac.toml cdac (11.5 s user, 0.3 s sys).

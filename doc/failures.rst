@@ -138,8 +138,8 @@ Top-plate port over the last unit's driver
 Spines coupled to the row straps
    With the top-plate straps over the units, every first-metal spine picked up 4 to 8 aF from each row that it
    passed under, so B0, 31 rows from the edge, carried 0.09 fF more than a unit and the unary segments read 63.8
-   units against it. The straps now run in the gaps between rows, over a VSS line of second metal, which leaves
-   about 0.8 aF a row.
+   units against it. The straps then ran in the gaps between rows over a VSS line of second metal, which left about
+   0.8 aF a row, and later down the gaps between columns, parallel to the spines.
 
 Half unit beside B2
    The half unit's upper capacitor has the top plate as its bottom plate. Placed in rows 31 and 32 of the middle
@@ -151,6 +151,24 @@ Binary drivers too weak for the drawn routing
    estimated, behind 0.42 um PMOS. The PMOS of B5 to L were widened (B5 4, B4 2.5, B3 1.75, B2 1.5, B1 1.25, B0 and
    L 0.84 um, B4's NMOS 0.6 um) for a time constant below 0.4 ns at ss, 1.62 V, 100 C, and the weight bench reads
    each step 9.5 ns after its edge.
+
+VSS shield under the row straps loaded the bridge
+   The extracted DAC carried 2.90 pF from PS to VSS and 75 to 87 fF from each unary net, against the schematic's
+   estimate of 520 fF and 14 fF, and 1.16 pF from PS to its own top plate beyond the MIM model. During tracking all
+   of it loads the bridge, so the whole circuit settled to 11.5 tau at typical against 14.3 for the schematic, and
+   the slow corner would have fallen under the limit of 9 tau. Single-cell extractions traced it to the unit cell.
+   The second-metal VSS line that shielded the spines from the row straps ran 0.14 um from every tie and over every
+   spine, and Magic counts the large top-plate contact and the strap over each bottom plate as coupling to it. The
+   cell now has one minimum top-plate cut, the straps run down every other gap between columns, the bottom plates
+   are joined by third-metal ladders, and the spines run under the ladders, which keep them from the straps without
+   any VSS shape in the array. PS now carries 487 fF to VSS and 554 fF to its top plate, and the slow corner settles
+   to 9.25 tau.
+
+Half unit's line beside the straps
+   With the straps down the gaps between columns, the half step read 0.61 to 0.68 of a unit. The second-metal line
+   from the half unit's lower plate ran down the middle column 0.75 um from a strap and coupled 0.41 fF from NH to
+   TOPN. It now runs in first metal down the middle of the column under dummy ladders that span the column, which
+   leaves 0.28 fF, mostly from the plate itself, and a half step of 0.56 to 0.60.
 
 Logic
 -----
