@@ -4,7 +4,7 @@ YOSYS ?= yosys
 .PHONY: all rtl layout flow pictures plots setup measure test clean
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS = comparator sampler
+LAYOUTS = comparator sampler cdac
 
 all: rtl layout
 
@@ -40,8 +40,9 @@ build/flow/sources.sha256: $(FLOW_SOURCES)
 # each script writes its cell's GDS into the folder it runs in
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
+	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
 	test -s $@
 

@@ -4,12 +4,12 @@ Design review
 The plan was reviewed twice before design work, and the first whole circuit once more, by readers who had no part
 in it and worked concrete cases through it. The tables keep every finding: the failing case, its severity, the fix
 (or the reason for none), and the test or run that covers it. Findings R1 to R13 come from the first review of the
-plan, C1 to C4 from the second, and L1 to L12 from the review of the first whole circuit. Runs named
-"conversion", "linearity", "testmode", "decision", "loop" and "sleep" are the sign-off benches of
-signoff/rutherm.toml, and "comparator" and "sampler" the configurations of the drawn blocks; block runs are the
-hand-run decks in benches/blocks/, recorded in doc/block_runs.rst. Figures of the L rows come from the extracted
-comparator and sampler with the other blocks as schematics, unless a row says otherwise; those of sign-off rows are
-from the CI run of commit 38259d2, the others from the block runs.
+plan, C1 to C4 from the second, L1 to L12 from the review of the first whole circuit, and P5 from the review of the
+plan after the specification. Runs named "conversion", "linearity", "testmode", "decision", "loop" and "sleep" are
+the sign-off benches of signoff/rutherm.toml, and "comparator", "sampler" and "cdac" the configurations of the
+drawn blocks; block runs are the hand-run decks in benches/blocks/, recorded in doc/block_runs.rst. Figures of the
+L rows come from the extracted comparator and sampler with the other blocks as schematics, unless a row says
+otherwise; those of sign-off rows are from the CI run of commit 38259d2, the others from the block runs.
 
 .. list-table::
    :header-rows: 1
@@ -381,3 +381,24 @@ sampler and the other blocks as schematics, unless a row says otherwise.
      - Minor
      - The documents give the benches' 1.65, 0.95 and 0.6 ns at slow, typical and fast and clkbuf_16.
      - Reading benches/rutherm_logic.inc and benches/loop.sp against doc/design.rst and this table.
+
+Review of the plan after the specification
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P5
+     - Magic's flat extraction of about 8700 MIM units was estimated at 34 to 70 CPU minutes, and every
+       configuration that lists the DAC extracts it again.
+     - Serious
+     - The DAC is one unit cell arrayed, with the bottom-plate routing below the plates and the top-plate straps
+       in the gaps between columns. The whole cell, 8842 units and 415 MOSFETs, extracts with LVS in 11.8 s of CPU
+       time, because signoff flattens it first and the flat extraction itself is fast.
+     - /usr/bin/time -v signoff extract signoff/cdac.toml cdac (11.5 s user, 0.3 s sys).
