@@ -61,7 +61,7 @@ xdac TOPP TOPN PS PU1 PU2 PU3 PU4 PU5 PU6 PU7 PB5 PB4 PB3 PB2 PB1 PB0 PL
 + CONV SAMP VDD 0 cdac
 
 * a step of a few hundred microvolts is read to a fraction of a percent, so the node tolerance is far below it
-.options reltol=1e-5 vntol=1e-9 abstol=1e-14
+.options reltol=1e-5 vntol=1e-9 abstol=1e-14 klu
 .save v(topp) v(topn)
 .tran 0.1n 314n
 
