@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
 MODELS = KIT / "verilog"
 POWER_SCRIPT = ROOT / "flow" / "power.tcl"
+LOGIC_INCLUDE = ROOT / "benches" / "rutherm_logic.inc"
 
 # the kit has no sky130_fd_sc_hd Liberty at the slow and fast corners' own supplies and temperatures, so each
 # process takes its nearest one, and energy is scaled with the square of the supply
@@ -80,6 +81,30 @@ def tool(name):
 
 # replay
 
+def model_delay(text, model, parameter):
+    """A delay in seconds given to an XSPICE model of the logic's include, such as rise_delay=50p."""
+    found = re.search(rf"^\.model\s+{model}\s+\S+\s+(.*)$", text, re.MULTILINE)
+    value = found and re.search(rf"\b{parameter}=(\d+(?:\.\d+)?)([pn])\b", found.group(1))
+    if not value:
+        raise MeasureError(f"benches/rutherm_logic.inc gives no {parameter} for {model}")
+    return float(value.group(1)) * {"p": 1e-12, "n": 1e-9}[value.group(2)]
+
+
+def toggle_lag(include=LOGIC_INCLUDE):
+    """How much later the record's RDY toggle crosses half way than RDY itself, in seconds.
+
+    The toggle is clocked by the logic's input of RDY, so it lags RDY by the input bridge's delay, the flip-flop's
+    delay and half of the output bridge's edge. The replay's CLK events are CLK's own crossings, which the logic
+    takes one input bridge's delay later, as it takes RDY.
+    """
+    try:
+        text = Path(include).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {include}: {error.strerror}") from error
+    return (model_delay(text, "logic_in", "rise_delay") + model_delay(text, "ready_toggle", "clk_delay")
+            + model_delay(text, "result_bit", "t_rise") / 2)
+
+
 def stimulus(data, vdd, windows, codes):
     """Input events (time in ps, input, value) that replay a conversion record, and the record's window in ps.
 
@@ -122,8 +147,11 @@ def stimulus(data, vdd, windows, codes):
         raise MeasureError(f"a bridge pulse of {(off - on) * 1e9:.0f} ns gives TON = {trim}, outside -8 to 7")
     events.append((0, "ton", trim & 15))
 
+    # RDY is taken back from the record's toggle to its own crossings, so that it meets CLK as in the run: a last
+    # decision close to a CLK edge otherwise reaches the synchroniser one cycle later than in the run
     toggle = data["ready_toggle"]
     ready = np.sort(np.concatenate([crossings(t, toggle, 0.5, "rise"), crossings(t, toggle, 0.5, "fall")]))
+    ready = ready - toggle_lag()
     spans = ((windows[0][1], windows[1][0]), (windows[1][1], t[-1]))
     for code, (first, last) in zip(full, spans):
         inside = [time for time in ready if first < time < last]

@@ -338,3 +338,22 @@ def test_leakage_of_the_routed_netlist(routed_netlist):
     hot = logic.leakage_nw("ss", folder=routed_netlist.parent)
     assert 1 < typical < 20
     assert hot > 100 * typical
+
+
+def test_toggle_lag_is_read_from_the_logic_include(tmp_path):
+    include = tmp_path / "logic.inc"
+    include.write_text(".model logic_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=50p fall_delay=50p\n"
+                       ".model result_bit dac_bridge out_low=0 out_high=1 t_rise=300p t_fall=300p\n"
+                       ".model ready_toggle d_tff clk_delay=20p set_delay=10p\n")
+    assert logic.toggle_lag(include) == pytest.approx(220e-12)
+    assert logic.toggle_lag() == pytest.approx(110e-12)
+
+
+def test_toggle_lag_without_a_delay_fails(tmp_path):
+    include = tmp_path / "logic.inc"
+    include.write_text(".model logic_in adc_bridge in_low=0.9 in_high=0.9\n"
+                       ".model result_bit dac_bridge t_rise=100p\n.model ready_toggle d_tff clk_delay=10p\n")
+    with pytest.raises(MeasureError):
+        logic.toggle_lag(include)
+    with pytest.raises(MeasureError):
+        logic.toggle_lag(tmp_path / "missing.inc")
