@@ -4,7 +4,8 @@
 + CONV SAMP VDD VSS
 
 * enable buffers
-* conv_b feeds 30 nor inputs, conv_p 30 nand inputs and the 2 x 12 um sampling pull-downs
+* conv_b feeds 30 nor inputs, conv_p 30 nand inputs and the 2 x 36 um sampling pull-downs, about 0.3 pF, in
+* 1.7 ns at ss, 1.62 V, 100 C; the first trial has half a CLK period before the loop starts
 xinv_conv_b CONV conv_b VDD VSS cdac_inv wn=1 wp=2
 xinv_conv_p conv_b conv_p VDD VSS cdac_inv wn=2 wp=4
 xinv_samp_b SAMP samp_b VDD VSS cdac_inv wn=0.42 wp=0.84
@@ -12,12 +13,14 @@ xinv_samp_b SAMP samp_b VDD VSS cdac_inv wn=0.42 wp=0.84
 * sampling-only segments
 * a unit is 1.25 um square (3.92 fF typical, 3.03 low, 4.98 high), and a segment of n units is one device with
 * m = mult = n, its top plate (c0) on TOPP or TOPN and its bottom plate (metal 3) on the driven node
-* the 12 um pull-down gives 2.5 ns into 22 pF (cap high, with the drawn routing) at ss, 1.62 V, 100 C, so the array
-* is within 1e-5 half a clock later
+* the pull-downs hold the sampling bottoms while the switched units step the top plates: the top's slope through
+* the 14 pF of a side lifts PS by R dV/dt, and PS falls back with R times about 2.5 pF. At 12 um, ss, 1.62 V,
+* 100 C, the largest step lifted PS by 75 mV and left a 0.45 ns tail, 0.7 ns of loop margin in all; 36 um
+* leaves a third of both
 xcps TOPP PS sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=3584 mult=3584
 xcns TOPN NS sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=3584 mult=3584
-xdps PS conv_p VSS cdac_pulldown wn=12
-xdns NS conv_p VSS cdac_pulldown wn=12
+xdps PS conv_p VSS cdac_pulldown wn=36
+xdns NS conv_p VSS cdac_pulldown wn=36
 
 * unary segments
 * 2 / 7 um: 0.7 / 0.8 kOhm at ss, 1.62 V, 100 C against about 500 fF with the drawn routing, so tau is 0.4 ns
@@ -89,10 +92,11 @@ xrph ph_mid samp_b VDD cdac_reset
 
 * both sides of one segment: p bottom at VDD and n bottom at VSS for D = 1, the reverse for D = 0, floating
 * while CONV is low
+* D itself crosses the axis from the logic's output buffer, so each side has one local gate of its own before its
+* tristate; an inverted D crossing from a minimum inverter (about 50 fF) switched the p side 0.4 ns late
 .subckt cdac_pair D PBOT NBOT CONV_P CONV_B VDD VSS wn=1 wp=3
 xinv_n D d_n VDD VSS cdac_inv wn=0.42 wp=0.84
-xinv_p d_n d_p VDD VSS cdac_inv wn=0.42 wp=0.84
-xp d_p PBOT CONV_P CONV_B VDD VSS cdac_tristate wn={wn} wp={wp}
+xp D PBOT CONV_P CONV_B VDD VSS cdac_tristate wn={wn} wp={wp}
 xn d_n NBOT CONV_P CONV_B VDD VSS cdac_tristate wn={wn} wp={wp}
 .ends cdac_pair
 

@@ -34,8 +34,9 @@ set dac_pins [get_ports {dac_u[*] dac_b[*] dac_lsb dac_half}]
 set controls [get_ports {enda_hi endb_hi mux_test mux_swap samp_top conv}]
 set falling_controls [get_ports {samp cmp_en}]
 set results [get_ports {d1[*] d2[*] diff[*] done err}]
-# 20 fF of wire to the analog blocks, as in the loop bench, and a DAC driver's input
-set_load 0.0225 $dac_pins
+# 20 fF of wire to the analog blocks, as in the loop bench, and a block's input: a DAC control crosses the array's
+# axis, up to 54 fF of wire in the extracted DAC and about 10 fF of gates; the other controls' inputs are 2.5 fF
+set_load 0.085 $dac_pins
 set_load 0.0225 [concat $controls $falling_controls]
 set_load 0.01 $results
 

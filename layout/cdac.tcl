@@ -686,20 +686,21 @@ proc drivers {side} {
         U7 2 7 U6 2 7 U5 2 7 U4 2 7 U3 2 7 U2 2 7 U1 2 7}
     foreach {segment wn wp} $sizes {
         set name [string tolower $s$segment]
+        # the control crosses to the p side, whose tristate takes it directly; the n side inverts it first
         if {$side eq "n"} {
             set columns [concat [list [inverter in d]] [tristate d bot $wn $wp]]
-            set extra [list in port d [list [list cross $segment]] bot [list [list up $segment] port]]
+            set extra [list in [list port [list cross $segment]] bot [list [list up $segment] port]]
             set labels [list in DAC_$segment bot $s$segment]
         } else {
-            set columns [concat [list [inverter in d]] [tristate d bot $wn $wp]]
+            set columns [tristate in bot $wn $wp]
             set extra [list in [list [list cross $segment]] bot [list [list up $segment] port]]
             set labels [list bot $s$segment]
         }
         set x [slice $name $x $columns $extra $labels]
     }
 
-    # sampling units: a 12 um pull-down in eight fingers
-    lassign [fingers 12 1.5] n w
+    # sampling units: a 36 um pull-down in nine fingers, as tall as the slice's one lower track allows
+    lassign [fingers 36 4.0] n w
     set columns {}
     for {set k 0} {$k < $n} {incr k} { lappend columns [list {} [list $w convp bot VSS]] }
     set x [slice [string tolower $s]s $x $columns {bot {{up S} port}} [list bot ${s}S]]
@@ -746,7 +747,7 @@ foreach name [array names shared] {
         [expr {[tcl::mathfunc::max {*}$shared($name)] + 0.2}] [expr {$y + 0.07}]
 }
 
-# crossing tracks: each switched pair's d_n from its n-side inverter to the p-side inverter
+# crossing tracks: each switched pair's control from its n-side port to the p-side tristate
 foreach name [array names cross_x] {
     set y [cross_y $name]
     rect m2 [expr {[tcl::mathfunc::min {*}$cross_x($name)] - 0.2}] [expr {$y - 0.15}] \
