@@ -38,13 +38,20 @@ build/flow/sources.sha256: $(FLOW_SOURCES)
 	test -s $@
 
 # each script writes its cell's GDS into the folder it runs in
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/cdac.spice
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
 	test -s $@
+
+# the DAC's extraction with its parallel units merged, which the whole-circuit benches simulate (extracted key of
+# signoff/rutherm.toml); signoff matches it against the schematic and Magic's capacitance
+build/layout/cdac.spice: build/layout/cdac.gds layout/merge_units.py
+	rm -rf build/layout/magic
+	signoff extract signoff/cdac.toml cdac --to build/layout/magic > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/merge_units.py build/layout/magic/cdac.spice $@
 
 # the layout pictures in doc/ are made from the built GDS
 pictures: $(LAYOUTS:%=doc/%.png)

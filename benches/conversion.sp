@@ -6,9 +6,8 @@ Rutherm conversion: one double-sided measurement at the corner's temperature
 .param test_level = 0
 .param treset = 1
 .param tagain = 2
-* klu factors the extracted netlists in half the time of ngspice's default solver, and a charge tolerance of
-* 0.1 pC in place of 0.01 takes a third fewer steps with the same codes (doc/block_runs.rst, Cheaper decks)
-.options reltol=1e-3 klu chgtol=1e-13
+* klu factors the extracted netlists in half the time of ngspice's default solver
+.options reltol=1e-3 klu
 
 * test pins idle at mid supply behind their 5 kOhm legs
 vtest_mid test_mid 0 {vdd/2}

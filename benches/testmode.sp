@@ -6,8 +6,7 @@ Rutherm test mode: one double-sided measurement of a differential input, each le
 .param test_level = 1
 .param treset = 1
 .param tagain = 2
-* as in the conversion deck (doc/block_runs.rst, Cheaper decks)
-.options reltol=1e-3 klu chgtol=1e-13
+.options reltol=1e-3 klu
 
 * differential input about mid supply, stepped in with 1 ns edges before START
 vtest_p test_p 0 pwl(0 {vdd/2} 20n {vdd/2} 21n {vdd/2+vdiff/2})
