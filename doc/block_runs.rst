@@ -61,7 +61,9 @@ Every block worked at every condition, and no row was missed, so no new row came
 Whole circuit
 -------------
 
-One conversion (benches/conversion.sp) and test mode at -150 and +150 mV (benches/testmode.sp) at each crossing.
+One conversion (benches/conversion.sp) and test mode at -150 and +150 mV (benches/testmode.sp) at each crossing,
+with the comparator, the sampler and the DAC extracted from their layouts (the DAC as the merged netlist of
+layout/merge_units.py) and the other blocks as schematics, on commit ef98201.
 
 .. list-table::
    :header-rows: 1
@@ -73,32 +75,40 @@ One conversion (benches/conversion.sp) and test mode at -150 and +150 mV (benche
      - Test mode at -150 / +150 mV (LSB, at most 2)
      - Measurement time (us, at most 5)
    * - slow and cold
-     - 0.60
-     - 9.99
+     - 1.10
+     - 9.62
      - 1.07 to 1.13
-     - 0.009 / 0.009
+     - 0.26 / 0.26
      - 3.82
    * - fast and hot at low supply
-     - 0.15
-     - 17.7
+     - 0.65
+     - 16.2
      - 0.95 to 1.00
-     - 0.009 / 0.009
+     - 0.51 / 0.51
      - 3.70
    * - slow, passives low
-     - 0.42
-     - 17.4
+     - 1.42
+     - 16.5
      - 0.95 to 1.00
-     - 0.009 / 0.009
-     - 3.70
+     - 0.51 / 0.51
+     - 3.76
    * - fast, passives high
-     - 0.11
-     - 10.4
+     - 0.39
+     - 10.0
      - 1.07 to 1.13
-     - 0.197 / 0.197
+     - 0.30 / 0.30
      - 3.69
 
-Slow and cold is the thinnest case for the bridge's settling, 9.99 tau against the 9 of the row, with TON = +1 as
-the lever.
+Slow and cold is the thinnest case for the bridge's settling, 9.62 tau against the 9 of the row, with TON = +1 as
+the lever. With the schematic DAC the same runs gave 0.60, 0.15, 0.42 and 0.11 LSB. The drawn DAC has more
+top-plate parasitic, most at cap low, which lowers its gain (0.976 at passives low against 0.985 at passives high
+in the DAC block runs below), and D1 - D2 shrinks with the gain: at passives low its 434 codes lose 1.4 of them.
+The row still holds. After a part's correction at 50 C a gain error of this size leaves at most 0.4 LSB, since
+D1 - D2 moves by about 118 codes from 50 C to either end of the range.
+
+The same runs on commit 6b6a159, with a charge tolerance of 0.1 pC in the decks (Simulator settings of the
+whole-circuit decks), gave D2 = 736 against 710 at fast with passives high and D2 = 160 against 131 in test mode at
++150 mV, slow and cold: the coarser steps missed decisions. Without it the codes are those above.
 
 Linearity with a comparator offset
 ----------------------------------
@@ -323,6 +333,8 @@ Loop delay and loop margin
 
 loopdelay.sp drives RDY with pulses of 4 and 2.5 ns. The loop bench (loop.sp) takes the DAC through its largest
 step after a decision, two unary segments up and then down, through the extracted kit cells of the mapped path.
+The loop bench was run again on commit 6b6a159 with the DAC extracted; the loop delay columns are those of the
+runs named at the top.
 
 .. list-table::
    :header-rows: 1
@@ -335,44 +347,48 @@ step after a decision, two unary segments up and then down, through the extracte
    * - typical
      - 1.23
      - 3.47
-     - 0.88 to 0.97
-     - 1.55 to 1.62
+     - 1.12 to 1.14
+     - 1.72 to 1.80
    * - slow
      - 1.90
      - 5.93
-     - 1.41 to 1.55
-     - 2.43 to 2.60
+     - 1.81 to 1.86
+     - 3.06 to 3.08
    * - fast
      - 0.86
      - 2.20
-     - 0.63 to 0.69
-     - 1.02 to 1.08
+     - 0.77
+     - 1.06 to 1.08
    * - slow and cold
      - 1.78
      - 6.88
-     - 1.49 to 1.67
-     - 3.71 to 3.92
+     - 1.95 to 1.98
+     - 4.08 to 4.26
    * - fast and hot at low supply
      - 1.47
      - 2.86
-     - 0.88 to 0.96
-     - 1.27 to 1.34
+     - 1.11
+     - 1.31 to 1.33
    * - slow, passives low
      - 1.90
      - 4.04
-     - 1.41 to 1.56
-     - 1.87 to 2.02
+     - 1.81 to 1.86
+     - 1.64 to 1.65
    * - fast, passives high
      - 0.86
      - 3.26
-     - 0.63 to 0.69
-     - 1.37 to 1.44
+     - 0.77
+     - 1.85 to 1.89
+
+With the DAC first drawn (commit 892c7d7) the margin was 0.71 to 0.85 ns at slow and went below zero at slow with
+passives low (doc/failures.rst, DAC drivers against the drawn array).
 
 DAC with its sampler
 --------------------
 
 cdac_block.sp, with a 10-code input: gain from code 0 to 1023, one L unit, the half unit, and the settling of a
-four-segment (512-code) step to a quarter code after the control edge.
+four-segment (512-code) step to a quarter code after the control edge. Run again on commit 6b6a159 with the DAC
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -384,50 +400,52 @@ four-segment (512-code) step to a quarter code after the control edge.
      - Settling (ns)
      - Top plates over VDD
    * - typical
-     - 0.993
-     - 0.997
-     - 0.464
-     - 2.57
-     - 0.566
+     - 0.981
+     - 0.991
+     - 0.571
+     - 2.06
+     - 0.572
    * - slow
-     - 0.994
-     - 0.998
-     - 0.470
-     - 4.45
-     - 0.565
+     - 0.985
+     - 0.996
+     - 0.555
+     - 3.37
+     - 0.570
    * - fast
-     - 0.991
-     - 0.992
-     - 0.456
-     - 1.63
-     - 0.567
+     - 0.976
+     - 0.990
+     - 0.592
+     - 1.36
+     - 0.575
    * - slow and cold
+     - 0.985
      - 0.994
-     - 0.998
-     - 0.471
-     - 3.79
-     - 0.565
+     - 0.555
+     - 3.16
+     - 0.569
    * - fast and hot at low supply
-     - 0.991
-     - 0.993
-     - 0.453
-     - 2.55
-     - 0.567
+     - 0.975
+     - 0.988
+     - 0.589
+     - 1.87
+     - 0.575
    * - slow, passives low
-     - 0.991
-     - 0.993
-     - 0.452
-     - 3.03
-     - 0.567
+     - 0.976
+     - 0.992
+     - 0.589
+     - 2.42
+     - 0.575
    * - fast, passives high
-     - 0.994
-     - 0.997
-     - 0.472
-     - 2.44
-     - 0.565
+     - 0.985
+     - 0.995
+     - 0.557
+     - 1.86
+     - 0.570
 
-The gain below 1 is the top-plate parasitic, which moves no code. The half unit falls short of half a code because
-of the middle node's parasitic, most at cap low.
+The gain below 1 is the top-plate parasitic, which moves no code; the drawn DAC's is 0.975 to 0.985, against 0.991
+to 0.994 with the schematic's estimated wires. The half unit steps 0.56 to 0.59 of a code, against 0.45 to 0.47
+with the schematic, from the 0.28 fF between its lower plate and TOPN (doc/failures.rst, Half unit's line beside
+the straps); it moves the half-code decision by less than 0.1 code. The four-segment step settles in 3.37 ns at slow, against 4.45 ns with the schematic DAC.
 
 Switches, bridge and sampler
 ----------------------------
@@ -650,3 +668,28 @@ A change of 1.2 uV is 0.003 LSB. The bridge time constants moved by less than 0.
 0.03 %. The first conversion's RDY edges came 0.4 ns earlier at reltol = 1e-3, the second's within 0.08 ns. With
 no limit on the step, the same deck took 323 s and 25947 time points, and Gear integration took 180 s, so neither
 was kept. The decision and loop decks, whose figures are edge times, stay at reltol = 1e-4.
+
+With the drawn DAC in every whole-circuit deck, Magic's flat extraction gives each of its 8842 MIM units a device
+of its own, and the typical conversion took 132 s of CPU time in ngspice against about 100 s with the schematic
+DAC. Two cheaper forms were run by hand, one thread each, on commit 6b6a159:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - CPU time, typical conversion (s)
+     - Codes
+   * - Magic's netlist as extracted
+     - 132
+     - reference (D1 479, D2 541)
+   * - charge tolerance 0.1 pC (chgtol = 1e-13) in place of 0.01 pC
+     - 82
+     - equal at typical, slow and in fast test mode; wrong at fast with passives high (Whole circuit, above)
+   * - parallel units merged into one device a segment (layout/merge_units.py)
+     - 61
+     - equal, every figure within 0.01 %
+
+The merged netlist is exact: units with the same two nets and size are in parallel, and the kit's MIM model
+divides its mismatch by the square root of mult, so a merged device has the spread of its units. The whole-circuit
+benches take it through the extracted key of the DAC's cell, which makes signoff match it against the schematic
+and against Magic's capacitance. The charge tolerance was not kept.

@@ -54,8 +54,8 @@ conversion gives its 10-bit code D and a half-code bit h,
 
 and DIFF = (2 D1 + h1) - (2 D2 + h2) counts half codes. Comparator offset moves both conversions by the same
 fraction of a code, and with the half-code bit the quantization error of D1 - D2 stays within half a code for
-every offset (tests/test_charge_model.py). The middle node's own parasitic, about 0.6 fF, makes the half step 0.45
-to 0.47 of a code in the DAC block runs, which widens that bound by at most 0.05 LSB.
+every offset (tests/test_charge_model.py). In the drawn DAC the half step is 0.56 to 0.59 of a code in the DAC
+block runs, because 0.28 fF couples its lower plate to TOPN, which widens that bound by at most 0.09 LSB.
 
 Comparator and loop
 -------------------
@@ -82,8 +82,8 @@ decisions and selects by DEC, but synthesis reshapes that into enable flip-flops
 
 The loop bench drives two unary segments, the largest step that the SAR makes after a decision, through the ready
 buffer and the cells that the RDY-to-DAC path maps to in sky130_fd_sc_hd (a clkbuf_16 root and leaf, dfrtp_1,
-and2_1 and buf_4, extracted from the kit's layouts), and the DAC is then within a quarter code 0.8 ns (fast) to
-2.2 ns (slow) before the next decision starts.
+and2_1 and buf_4, extracted from the kit's layouts), and the drawn DAC is then within a quarter code 1.06 ns
+(fast) to 3.06 ns (slow) before the next decision starts (loop bench, commit 6b6a159).
 
 Drawn blocks
 ------------
@@ -117,7 +117,15 @@ shape lies inside the array. Dummy units have both plates on VSS, so LVS drops t
 leaves down the middle of its column, under dummy ladders that span the column. The top plate leaves down the gap
 left of column 0 straight to its port over a VSS shield, and the drivers keep 8 um from it.
 
-The wiring capacitance that Magic extracts for one side is given below, with its share per unit. The top-plate
+The drivers stand in one row of slices along the bottom edge, each side's in the sampler's order from the axis
+outward, with a bus track a net above them. A switched pair's control enters at the n side's slice, where one
+inverter feeds the n tristate, and crosses the axis on its own second-metal track to the p side's tristate, so the
+logic's output buffer drives the crossing (up to 54 fF) and each side switches one gate after the control. The
+sampling bottoms are pulled down by 36 um in nine fingers a side, as tall as the slice's one lower track allows:
+the largest step moves the top plate with a slope that lifts PS through its 14 pF by R dV/dt, and the pull-down
+sets how far and for how long.
+
+The wiring capacitance that Magic extracts for one side (commit ef98201) is given below, with its share per unit. The top-plate
 figure is the coupling from the bottom nets to their own top plate beyond the MIM model.
 
 .. list-table::
@@ -127,13 +135,13 @@ figure is the coupling from the bottom nets to their own top plate beyond the MI
      - To VSS
      - To the top plate
    * - PS, 3584 units
-     - 487 fF (0.136 fF a unit)
+     - 491 fF (0.137 fF a unit)
      - 554 fF (0.154 fF a unit)
    * - PU1 to PU7, 64 units each
      - 25 to 29 fF (0.39 to 0.45 fF a unit)
      - 10.2 to 10.3 fF
    * - PB5 to PL
-     - 14.4 fF (B5) to 5.7 fF (B0)
+     - 14.6 fF (B5) to 6.0 fF (B0)
      - 0.16 to 0.19 fF a unit
    * - TOPP
      - 278 fF
@@ -144,8 +152,11 @@ the strap beside it 0.07 fF, from single-cell and small-array extractions. The s
 about 190 fF a side. The extracted weights of the unary segments and B5 lie within 0.07 LSB of 64 and 32 units at
 every corner (segment_weight in signoff/cdac.toml), with one LSB the mean unit step of the segments below. B0 and L
 read 1.001 to 1.009 units, and the half step is 0.56 to 0.60 of a unit, because the half unit's lower plate faces a
-strap on each side. The cell is 370.5 x 237.6 um. Extracting it with LVS takes 11.8 s of CPU time, and the netlist
-holds 8842 capacitor units (646 of them shorted dummies), 415 MOSFETs and 2073 wiring capacitors.
+strap on each side. The cell is 370.5 x 237.6 um. Extracting it with LVS takes 8.4 s of CPU time (signoff extract,
+commit ef98201), and the netlist holds 8842 capacitor units (646 of them shorted dummies), 391 MOSFETs and 1926
+wiring capacitors. The whole-circuit benches simulate it with the parallel units of each segment merged into one
+device (layout/merge_units.py), which is exact and halves a conversion's simulation time (doc/block_runs.rst,
+Simulator settings of the whole-circuit decks).
 
 With the extracted DAC, the whole circuit settles the bridge to 9.25 tau at slow (conversion bench, one run of
 signoff sim at slow) against 9.58 for the schematic DAC, above the limit of 9 but short of 9.4. At typical it

@@ -170,6 +170,14 @@ Half unit's line beside the straps
    TOPN. It now runs in first metal down the middle of the column under dummy ladders that span the column, which
    leaves 0.28 fF, mostly from the plate itself, and a half step of 0.56 to 0.60.
 
+DAC drivers against the drawn array
+   With the drawn DAC the loop bench's margin fell from 2.19 to 0.71 ns at slow, and below zero at slow with
+   passives low. Each pair's inverted control crossed the axis from a minimum inverter into about 50 fF, so the p
+   side switched 0.4 ns after the n side, and the 12 um pull-down on the sampling bottoms let PS rise 75 mV with
+   the top plate on the largest step and fall back with a 0.45 ns tail. The control itself now crosses, driven by
+   the logic's output buffer, each side has one gate of its own, and the pull-downs are 36 um. The margin is
+   3.06 ns at slow and 1.64 ns at slow with passives low.
+
 Logic
 -----
 
@@ -263,6 +271,19 @@ Loop deck too short at -40 C
    Run at ss, 1.60 V and -40 C, the conditions of the kit's ss_n40C_1v60 Liberty, the loop deck found no decision
    after RDY within its 20 ns enable window. The flow's decks run at the specification's extremes instead (1.62 V
    at 0 and 100 C, 1.98 V at 0 C), each timed with the kit's nearest Liberty.
+
+Replay's last decision a CLK cycle late
+   At slow with passives low the replay of the conversion record for the logic's energy ended with DONE low. The
+   replay set RDY at the record's ready toggle, which lags RDY by the input bridge, the toggle's clock delay and
+   half an output edge, 110 ps in all, so a last decision just before a CLK edge reached the synchroniser one
+   cycle later than in the run. The replay now takes that lag, read from benches/rutherm_logic.inc, off every RDY
+   edge.
+
+Charge tolerance that missed decisions
+   A charge tolerance of 0.1 pC cut the whole-circuit decks' time by a third with equal codes at typical and slow,
+   but at fast with passives high D2 read 736 against 710, and in test mode at slow and cold 160 against 131: the
+   larger steps missed the settling before some decisions. The decks keep ngspice's default, and the DAC's
+   parallel units are merged in its extracted netlist instead, which is exact.
 
 Model and noise
 ---------------
