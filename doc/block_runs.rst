@@ -443,9 +443,10 @@ extracted.
      - 0.570
 
 The gain below 1 is the top-plate parasitic, which moves no code; the drawn DAC's is 0.975 to 0.985, against 0.991
-to 0.994 with the schematic's estimated wires. The half unit steps 0.56 to 0.59 of a code, against 0.45 to 0.47
-with the schematic, from the 0.28 fF between its lower plate and TOPN (doc/failures.rst, Half unit's line beside
-the straps); it moves the half-code decision by less than 0.1 code. The four-segment step settles in 3.37 ns at slow, against 4.45 ns with the schematic DAC.
+to 0.994 with the schematic's estimated wires. The half unit steps 0.56 to 0.59 of a code, against 0.45 to 0.47 with
+the schematic, from the 0.28 fF between its lower plate and TOPN (doc/failures.rst, Half unit's line beside the
+straps); it moves the half-code decision by less than 0.1 code. The four-segment step settles in 3.37 ns at slow,
+against 4.45 ns with the schematic DAC.
 
 Switches, bridge and sampler
 ----------------------------

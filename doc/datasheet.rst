@@ -116,7 +116,9 @@ Ports
        the bits decided before it. The next measurement starts clean
 
 TEST and TON are loaded together into one register on the CLK edge that takes START, the third rising CLK edge after
-it (two synchroniser stages, one more if the first goes metastable).
+it (two synchroniser stages, one more if the first goes metastable). They must be driven to known levels: in
+simulation an unknown TEST at START makes ENDA_HI, ENDB_HI, MUX_TEST and MUX_SWAP unknown for that measurement, and
+an unknown TON holds the sequencer in its track until RST_N (doc/block_runs.rst, Unknown TEST or TON at START).
 
 Measurement
 -----------
@@ -157,8 +159,8 @@ Measurement
      - off
      - closed, DONE high
 
-The plot below is the typical conversion run of the sign-off benches (benches/conversion.sp, 25 C). RDY clocks the
-SAR register, so the toggle trace changes at every decision.
+The plot below is the typical conversion run of the sign-off benches (benches/conversion.sp, 25 C) in the CI run
+of commit f2fa168. RDY clocks the SAR register, so the toggle trace changes at every decision.
 
 .. image:: measurement.png
    :width: 70%
@@ -166,11 +168,12 @@ SAR register, so the toggle trace changes at every decision.
 Results
 -------
 
-Every figure below is from the CI run of commit abe1a90 (`make test` on a clean clone), the worst over the corners
+Every figure below is from the CI run of commit f2fa168 (`make test` on a clean clone), the worst over the corners
 that the row names: typical (tt, 1.8 V, 25 C), slow (ss, 1.62 V, 100 C, res and cap high) and fast (ff, 1.98 V,
-0 C, res and cap low). "Mixed" figures simulate the extracted comparator and sampler with the other blocks as
-schematics, and signoff labels them "on the schematic". Rows marked "project" are the project's own. Per-corner
-figures are in the README.
+0 C, res and cap low). "Mixed" figures simulate the extracted comparator, sampler and DAC (those of them that the
+bench holds) with the bridge, test mux, loop delay and ready buffer as schematics, and signoff labels them "on the
+schematic". Rows marked "project" are the project's own. Per-corner figures, and the blocks that each row's bench
+simulates from their layouts, are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -193,8 +196,8 @@ figures are in the README.
    * - D1 - D2 against the ideal ratio at 0, 25, 50, 75 and 100 C, after correction at 50 C
      - max 2
      - LSB
-     - 0.41
-     - slow
+     - 0.65
+     - fast
      - mixed
      - linearity
    * - Measurement time, START to DONE
@@ -207,14 +210,14 @@ figures are in the README.
    * - Bridge on-time over tau = 0.5 R_ref (C_p + C_DAC)
      - min 9
      - tau
-     - 9.58
+     - 9.24
      - slow
      - mixed
      - conversion
    * - Bridge energy over VDD^2 t_on / R_ref
      - min 0.9, max 1.3
      - 
-     - 0.98 and 1.11
+     - 0.98 and 1.12
      - fast and slow
      - mixed
      - conversion
@@ -228,35 +231,35 @@ figures are in the README.
    * - Sigma of D1 - D2 at 50 C, 24 mismatch samples, before trim
      - max 4
      - LSB
-     - 1.74
+     - 1.77
      - typical
      - mixed
      - conversion
    * - Energy per measurement
      - max 1.5
      - nJ
-     - 1.29
+     - 1.22
      - typical
-     - mixed, logic from the mapped netlist
+     - mixed, logic from the routed netlist
      - conversion
    * - Test mode, (D1 - D2)/2 against ideal at -150, -85, 5, 70 and 150 mV
      - max 2
      - LSB
-     - 0.20
-     - fast
+     - 0.51
+     - slow
      - mixed
      - testmode
    * - RMS noise of D1 - D2 without oversampling (estimate)
      - max 1
      - LSB
-     - 0.69
+     - 0.84
      - slow
      - model
      - noise
    * - Noise as temperature (stretch, estimate)
      - none
      - mK
-     - 367
+     - 449
      - slow
      - model
      - noise
@@ -291,23 +294,23 @@ figures are in the README.
    * - Setup slack, 5 % derate
      - min 0
      - ns
-     - 0.26
-     - slow
+     - 0.39
+     - ff_n40C_1v95
      - routed netlist
      - flow
    * - Hold slack, 5 % derate
      - min 0
      - ns
-     - 0.21
-     - fast
+     - 0.13
+     - ff_n40C_1v95
      - routed netlist
      - flow
    * - Sleep power at 25 C (stretch)
      - max 20
      - nW
-     - 11.6
+     - 13.3
      - typical
-     - mixed, logic from Liberty
+     - mixed, logic from the routed netlist
      - sleep
    * - Rate (stretch, unmet)
      - min 400
@@ -333,14 +336,14 @@ figures are in the README.
    * - DAC settled before the next decision (project)
      - min 0.5
      - ns
-     - 0.82
+     - 1.06
      - fast
      - mixed
      - loop
    * - Comparator alone, decision at 1 mV (comparator.toml)
      - max 4
      - ns
-     - 2.04
+     - 2.15
      - slow
      - extracted
      - decision
@@ -351,29 +354,45 @@ figures are in the README.
      - slow
      - extracted
      - sampler_tau
+   * - Unary segment and B5 weights against 64 and 32 units (cdac.toml, project)
+     - max 0.25
+     - LSB
+     - 0.070
+     - fast
+     - extracted
+     - cdac_weights
+   * - Reset test on the routed netlist, failed checks and unknown outputs (project)
+     - max 0
+     - count
+     - 0
+     - none
+     - routed netlist
+     - logic_routed
 
-The offset_spread row's 1.74 LSB is the sigma of 24 samples. The kit's mismatch law for res_high_po gives each
-reference a sigma of 0.067 %, and D1 - D2 moves by 2048 codes per unit of relative change of any of the three, so
-the spread to expect is 2048 x sqrt(3) x 0.067 % = 2.37 LSB before trim. The references alone, drawn by the same 24
-samples, give 1.75 LSB and by 300 samples 2.35 LSB (doc/block_runs.rst, Reference mismatch), so the low figure is
-the draw of those 24 samples. A part's one-point correction must cover the 2.37 LSB sigma.
+The offset_spread row's 1.77 LSB is the sigma of 24 samples (1.74 LSB with the schematic DAC). The kit's mismatch
+law for res_high_po gives each reference a sigma of 0.067 %, and D1 - D2 moves by 2048 codes per unit of relative
+change of any of the three, so the spread to expect is 2048 x sqrt(3) x 0.067 % = 2.37 LSB before trim. The
+references alone, drawn by the same 24 samples, give 1.75 LSB and by 300 samples 2.35 LSB (doc/block_runs.rst,
+Reference mismatch), so the low figure is the draw of those 24 samples. A part's one-point correction must cover the
+2.37 LSB sigma.
 
 Linearity of a part
 -------------------
 
-The linearity row is held on the nominal circuit. The model bench also runs the model, with its parameters from
-the corner's block runs, over what differs from part to part. The figures below are from the model bench at
-typical on commit b2dbd82 (signoff sim, comparator and sampler extracted). With the comparator offset spread across
-one code in 16 steps, the worst linearity after the 50 C correction is 0.95 LSB, against 0.45 LSB at the nominal
-offset: at the worst phase only the 50 C point moves, by half a code. The slow linearity run with -61 uV at the
-comparator input shows such a phase on the transistors (0.64 LSB against 0.41 LSB). The half-code decision keeps the quantization of D1 - D2 within half a code at each
-temperature, so one code after the correction, and that makes up most of these figures.
+The linearity row is held on the nominal circuit. The model bench also runs the model, with its parameters from the
+corner's block runs, over what differs from part to part. The figures below are from the model bench at typical in
+the CI run of commit f2fa168 (comparator, sampler and DAC extracted). With the comparator offset spread across one
+code in 16 steps, the worst linearity after the 50 C correction is 0.95 LSB, against 0.45 LSB at the nominal offset:
+at the worst phase only the 50 C point moves, by half a code. The slow linearity run with -61 uV at the comparator
+input (doc/block_runs.rst, with the schematic DAC) shows such a phase on the transistors (0.64 LSB against 0.41 LSB). The half-code decision keeps the
+quantization of D1 - D2 within half a code at each temperature, so one code after the correction, and that makes up
+most of these figures.
 
 The comparator's offset also moves with the common mode of its inputs, which differs between the last decisions
 of D1 and of D2 by the one-sided bridge signal, so part of the offset stays in D1 - D2 with opposite signs at 0 and
-100 C. Eight comparators with the kit's mismatch give slopes of -4.9 to +2.6 uV per mV of common mode (sigma
-2.4 uV per mV). Over 16 parts, each with three references drawn from the kit's mismatch and one of those slopes,
-the slopes change a part's error after the 50 C correction by up to 0.34 LSB, averaged over the offset phases. The
+100 C. Eight comparators with the kit's mismatch give slopes of -4.6 to +2.5 uV per mV of common mode (sigma
+2.3 uV per mV). Over 16 parts, each with three references drawn from the kit's mismatch and one of those slopes,
+the slopes change a part's error after the 50 C correction by up to 0.31 LSB, averaged over the offset phases. The
 one-point correction does not remove this error, which acts as a gain error, and a two-point correction would
 remove most of it. With the quantization at every phase the worst linearity over the parts is 0.96 LSB against each
 part's own resistors and 0.95 LSB against the nominal resistor laws, the same as without the slopes.
@@ -409,9 +428,9 @@ Energy
 ------
 
 Energy is drawn only during a measurement. The figures below are from the typical conversion run of the CI run of
-commit abe1a90 (tt, 1.8 V, 25 C, comparator and sampler extracted, the other blocks schematics). The logic draws no
-current in d_cosim, so its share is the mapped netlist replayed in Icarus with the run's inputs and decisions, each
-cell's Liberty energy summed over its edges.
+commit f2fa168 (tt, 1.8 V, 25 C, comparator, sampler and DAC extracted, the other blocks schematics). The logic
+draws no current in d_cosim, so its share is the routed netlist of the flow build replayed in Icarus with the run's
+inputs and decisions, and OpenSTA's report_power over that activity with the routed SPEF.
 
 .. list-table::
    :header-rows: 1
@@ -420,32 +439,34 @@ cell's Liberty energy summed over its edges.
      - Energy per measurement (nJ)
      - Source
    * - bridge (VDDB), both polarities
-     - 0.945
+     - 0.947
      - transistors
    * - sampler, DAC, comparator, loop delay and test mux (VDD)
-     - 0.070
+     - 0.087
      - transistors
    * - control logic
-     - 0.275
-     - mapped netlist and Liberty
+     - 0.183, of which 0.064 in the clock network
+     - routed netlist, OpenSTA report_power
    * - total (row energy, max 1.5 nJ at typical)
-     - 1.290
+     - 1.217
      -
 
-The bridge takes VDD^2 t_on / R_ref per polarity within 2 to 7 % (the row bridge_energy), so a shorter on-time
-(TON below 0) saves energy in proportion, at the cost of settling. At the fast corner the total is 1.72 nJ and at
-the slow corner 0.95 nJ; the energy row is specified at typical only. In sleep the interface leaks about 11 nW at
-25 C (9.9 nW analog, 1.7 nW logic from the mapped netlist's Liberty leakage).
+The bridge takes VDD^2 t_on / R_ref per polarity within 2 to 8 % (the row bridge_energy), so a shorter on-time
+(TON below 0) saves energy in proportion, at the cost of settling. At the fast corner the total is 1.63 nJ and at
+the slow corner 0.90 nJ; the energy row is specified at typical only. In sleep the interface leaks 13.3 nW at
+25 C (10.2 nW analog, 3.0 nW logic from the routed netlist's leakage in report_power).
 
 Noise
 -----
 
 The noise of D1 - D2 without oversampling is an estimate, because ngspice has no periodic noise analysis and its
 devices are silent in transient. The comparator's input noise comes from .noise with the comparator held at the
-point of its integration where it decides, over the integration window, and the sampled noise from .noise of the
-network that tracks the bridge. The model adds both to its conversions, over 16 inputs spread across one code with
-128 measurements each, so that quantization enters at every phase. Figures of the noise bench in the CI run of
-commit abe1a90 (comparator and sampler extracted, the other blocks schematics):
+point of its integration where it decides, over the integration window, with the kT/C of its integration and latch
+nodes at the opening of their reset and the latch's noise while it regenerates referred to the input by charge
+kicks in the transient of one integration. The sampled noise comes from .noise of the network that tracks the
+bridge. The model adds both to its conversions, over 16 inputs spread across one code with 128 measurements each,
+so that quantization enters at every phase. Figures of the noise bench in the CI run of commit f2fa168
+(comparator, sampler and DAC extracted, the other blocks schematics):
 
 .. list-table::
    :header-rows: 1
@@ -455,37 +476,39 @@ commit abe1a90 (comparator and sampler extracted, the other blocks schematics):
      - Slow
      - Fast
    * - comparator input noise, one decision (uV rms)
-     - 189
-     - 206
-     - 200
+     - 238
+     - 254
+     - 256
    * - sampled noise, one side (uV rms)
-     - 15.8
-     - 15.6
-     - 17.1
+     - 15.4
+     - 15.3
+     - 16.6
    * - quantization alone (LSB rms)
-     - 0.29
-     - 0.29
-     - 0.29
+     - 0.24
+     - 0.26
+     - 0.17
    * - comparator noise with quantization (LSB rms)
-     - 0.55
-     - 0.68
-     - 0.58
+     - 0.65
+     - 0.84
+     - 0.71
    * - sampled noise with quantization (LSB rms)
-     - 0.26
-     - 0.26
      - 0.25
+     - 0.25
+     - 0.21
    * - D1 - D2, all sources (LSB rms, row noise, max 1)
-     - 0.55
-     - 0.69
-     - 0.56
+     - 0.66
+     - 0.84
+     - 0.72
    * - temperature equivalent (mK rms)
-     - 211
-     - 367
-     - 196
+     - 253
+     - 449
+     - 248
 
-The input pair makes 99 % of the comparator's noise. The sampled noise is close to kT/C on the DAC's 16 pF, and the
-bench fails if the res_high_po references make no noise in .noise. Averaging N measurements lowers the noise by
-the square root of N, which oversampling (later work) would use.
+The input pair makes 99 % of the comparator's frozen .noise, and the reset and regeneration kicks add 106 uV and 95
+uV at typical beside it. The slow corner is worst in LSB because its code, VDD/4096 at 1.62 V, is smallest against
+the comparator's noise, and in mK because the bridge's slope is lowest there (1.87 codes per C). The sampled noise
+is close to kT/C on the DAC's 16 pF, and the bench fails if the res_high_po references make no noise in .noise.
+Averaging N measurements lowers the noise by the square root of N, which oversampling (later work) would use.
 
 .. image:: noise.png
    :width: 60%
@@ -495,10 +518,12 @@ Timing
 
 The comparator decides in 2.16 ns at 1 mV at the slow corner (ss, 1.62 V, 100 C). RDY reaches the logic through
 the ready buffer, stays high for at least 0.95 ns against the 0.47 ns minimum pulse of the SAR register's
-flip-flops, and rises at least 0.69 ns after DEC has settled. After each decision the DAC is within a quarter code
-at least 0.82 ns before the next decision starts. The logic routes on sky130_fd_sc_hd with no violation, and its
-worst slack with a 5 % derate is +0.26 ns (setup, slow) and +0.21 ns (hold, fast). The plot gives the decision
-time and the RDY pulse (decision bench) and the DAC's margin (loop bench) at the three corners.
+flip-flops, and rises at least 0.69 ns after DEC has settled. After each decision the drawn DAC is within a quarter
+code at least 1.06 ns (fast) before the next decision starts. The logic routes on sky130_fd_sc_hd with no
+violation. The flow bench runs the decision and loop decks at the analog condition of each Liberty corner and
+times the routed logic against their figures with a 5 % derate: the worst slack is +0.39 ns setup and +0.13 ns hold
+(ff_n40C_1v95), +0.47 and +0.43 ns at ss_n40C_1v60 and +0.65 and +0.62 ns at ss_100C_1v60. The plot gives the
+decision time and the RDY pulse (decision bench) and the DAC's margin (loop bench) at the three corners.
 
 .. image:: timing.png
    :width: 60%
@@ -526,11 +551,17 @@ Test mode at the five inputs of the test-mode row, each leg through 5 kOhm (test
 Layout
 ------
 
-The comparator (19.6 x 36.4 um) and the sampler (126.2 x 12.5 um) are drawn, DRC-clean and LVS-matched
-(signoff/comparator.toml and signoff/sampler.toml). The bridge, test mux, DAC and loop delay are schematics.
+The comparator (19.6 x 36.4 um), the sampler (126.2 x 12.5 um) and the DAC (370.5 x 237.6 um) are drawn,
+DRC-clean and LVS-matched (signoff/comparator.toml, signoff/sampler.toml and signoff/cdac.toml). The DAC's unary
+segments and B5 weigh within 0.07 LSB of 64 and 32 units at every corner on its extracted array. The bridge, test
+mux, loop delay and ready buffer are schematics. The pictures are made from the GDS of the CI run of commit
+f2fa168 (make pictures).
 
 .. image:: comparator.png
    :width: 30%
 
 .. image:: sampler.png
+   :width: 90%
+
+.. image:: cdac.png
    :width: 90%

@@ -125,8 +125,8 @@ sampling bottoms are pulled down by 36 um in nine fingers a side, as tall as the
 the largest step moves the top plate with a slope that lifts PS through its 14 pF by R dV/dt, and the pull-down
 sets how far and for how long.
 
-The wiring capacitance that Magic extracts for one side (commit ef98201) is given below, with its share per unit. The top-plate
-figure is the coupling from the bottom nets to their own top plate beyond the MIM model.
+The wiring capacitance that Magic extracts for one side (commit ef98201) is given below, with its share per unit.
+The top-plate figure is the coupling from the bottom nets to their own top plate beyond the MIM model.
 
 .. list-table::
    :header-rows: 1
@@ -158,9 +158,9 @@ wiring capacitors. The whole-circuit benches simulate it with the parallel units
 device (layout/merge_units.py), which is exact and halves a conversion's simulation time (doc/block_runs.rst,
 Simulator settings of the whole-circuit decks).
 
-With the extracted DAC, the whole circuit settles the bridge to 9.25 tau at slow (conversion bench, one run of
-signoff sim at slow) against 9.58 for the schematic DAC, above the limit of 9 but short of 9.4. At typical it
-settles to 13.6 tau and takes 1.502 nJ per measurement. The DAC's parasitics hold 1.38 pF on each bridge output, of
+With the extracted DAC, the whole circuit settles the bridge to 9.24 tau at slow (conversion bench, CI run of
+commit f2fa168) against 9.58 for the schematic DAC, above the limit of 9 but short of 9.4. At typical it settles
+to 13.6 tau and takes 1.217 nJ per measurement. The DAC's parasitics hold 1.38 pF on each bridge output, of
 which 0.75 pF goes to VSS and 0.64 pF to the top plate, against the 0.66 pF that the schematic estimated for its
 wire loads. The sampler, the test mux and the bridge switches hold about 2 pF more, beside the 20.4 pF of MIM units
 at cap high.

@@ -276,7 +276,9 @@ sampler and the other blocks as schematics, unless a row says otherwise.
        1.5; sleep_leakage at typical: 13.06 nW (3.17 nW logic); tests/test_logic_energy.py (10 fF switched
        100 times gives 1.62 pJ through OpenSTA, and the same over a record twice as long; the replay toggles
        every flip-flop that toggles in the RTL run, the state machine by its values; a missing routed netlist
-       fails).
+       fails). With the clock gates and the smaller CLK tree that followed (doc/failures.rst, Logic energy at the
+       row's limit) and the drawn DAC, the CI run of commit f2fa168 gives 1.217 nJ (0.183 logic, 0.064 of it
+       clock network) and 13.3 nW (3.0 nW logic).
    * - S2
      - flow/constraint.sdc held the RDY pulse, its edge, the DEC lead, the DAC path, the loop margin and the
        cycle as typed numbers, so with the short_ready_hold fault the flow still reported +0.89 ns of pulse
@@ -401,4 +403,8 @@ Review of the plan after the specification
      - The DAC is one unit cell arrayed, with the bottom-plate routing below the plates and the top-plate straps
        in the gaps between columns. The whole cell, 8842 units and 415 MOSFETs, extracts with LVS in 11.8 s of CPU
        time, because signoff flattens it first and the flat extraction itself is fast.
-     - /usr/bin/time -v signoff extract signoff/cdac.toml cdac (11.5 s user, 0.3 s sys).
+     - /usr/bin/time -v signoff extract signoff/cdac.toml cdac (11.5 s user, 0.3 s sys); after the driver
+       rework of commit 6b6a159, 8.0 s user and 0.4 s sys. The whole-circuit benches simulate the extraction with
+       each segment's parallel units merged (layout/merge_units.py, tests/test_merge_units.py), which halves a
+       conversion's time with the same figures (doc/block_runs.rst, Simulator settings of the whole-circuit
+       decks); the CI run of commit f2fa168 took 136 CPU minutes.
