@@ -3,7 +3,7 @@
 Magic's flat extraction of the DAC lists each of its 8842 units as a device of its own. Units with the same two
 nets and the same size are one device with m = mult = n here, which is the form of the schematic: the kit's MIM
 model divides its mismatch by sqrt(mult), so the merged device has the same mean and spread as the n units, and
-the parasitic capacitors are kept as they are. The simulator then evaluates 37 devices instead of 8842.
+the parasitic capacitors are kept as they are. The simulator then evaluates 35 devices instead of 8842.
 
     python3 layout/merge_units.py EXTRACTED MERGED
 """
@@ -42,12 +42,9 @@ def merge(lines):
         order.append(line)
     if not counts:
         raise NetlistError("the netlist holds no MIM unit")
-    merged = []
-    for number, item in enumerate(item for item in order if isinstance(item, tuple)):
-        top, bottom, w, l = item
-        merged.append((item, f"Xmim{number} {top} {bottom} {MIM} w={w} l={l} m={counts[item]} mult={counts[item]}\n"))
-    names = dict(merged)
-    return [names[item] if isinstance(item, tuple) else item for item in order]
+    devices = {key: f"Xmim{number} {key[0]} {key[1]} {MIM} w={key[2]} l={key[3]} m={n} mult={n}\n"
+               for number, (key, n) in enumerate(counts.items())}
+    return [devices[item] if isinstance(item, tuple) else item for item in order]
 
 
 def main():
