@@ -77,7 +77,9 @@ Ports
      - bridge supply, tied to VDD at the chip level
    * - SNS, SNSB
      - analog
-     - sensor terminals. SNS is the bridge node VP, SNSB is end B of the bridge
+     - sensor terminals. SNS is the bridge node VP, SNSB is end B of the bridge. The rows are met with the 40 fF
+       of on-chip wiring on each pin. Pad, ESD or cable capacitance on SNS adds to C_p, so TON must then be raised
+       to keep 9 tau at the slow corner
    * - VINP, VINN
      - analog input
      - test input, common mode VDD/2 within 0.1 V, up to 150 mV differential, source resistance up to 5 kOhm per
@@ -100,7 +102,8 @@ Ports
    * - TON[3:0]
      - input
      - on-time trim, two's complement. The bridge is on for 22 + TON CLK cycles (14 to 29), the sample cycle
-       included. Must be static from START to DONE
+       included. Must be static from START to DONE. The specification's rows are met at TON = 0. At the slow
+       corner a negative TON settles the bridge less than 9 tau
    * - D1[9:0], D2[9:0]
      - output
      - codes of the two conversions. With the half-code bit h, 2 D + h = floor(1022 + 8192 (V_AP - V_AN) / VDD)

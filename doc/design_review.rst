@@ -248,7 +248,7 @@ Review of the first whole circuit
 Review of the specification as built
 ------------------------------------
 
-Findings S1 to S13 come from a review of the landed design against held-out checks that its rows never name.
+Findings S1 to S14 come from a review of the landed design against held-out checks that its rows never name.
 Figures of rows S1, S2, S5 and S6 are from single runs of the sign-off benches with signoff sim on commit 0fecd7f
 and its flow build, and those of the other rows from the runs named in each, with the extracted comparator and
 sampler and the other blocks as schematics, unless a row says otherwise.
@@ -383,6 +383,11 @@ sampler and the other blocks as schematics, unless a row says otherwise.
      - Minor
      - The documents give the benches' 1.65, 0.95 and 0.6 ns at slow, typical and fast and clkbuf_16.
      - Reading benches/rutherm_logic.inc and benches/loop.sp against doc/design.rst and this table.
+   * - S14
+     - The port tables gave no capacitance that SNS may carry and no TON range within which the rows hold.
+     - Minor
+     - The SNS, SNSB and TON rows state both.
+     - Reading both port tables against cells/bridge.sp and bridge_settling at slow.
 
 Review of the plan after the specification
 ------------------------------------------

@@ -88,13 +88,13 @@ report_power the same way (measure/logic.py).
 |---|---|---|
 | VDD, VSS | supply | 1.8 V nominal, 1.62 to 1.98 V |
 | VDDB | supply | bridge supply, tied to VDD at the chip level (a pin of its own so that benches can measure the bridge) |
-| SNS, SNSB | analog | sensor terminals: SNS is the bridge node VP, SNSB is end B |
+| SNS, SNSB | analog | sensor terminals: SNS is the bridge node VP, SNSB is end B. The rows are met with the 40 fF of on-chip wiring on each pin. Pad, ESD or cable capacitance on SNS adds to C_p, so TON must then be raised to keep 9 tau at the slow corner |
 | VINP, VINN | analog input | test input, common mode VDD/2 +/- 0.1 V, up to +/-150 mV differential, up to 5 kOhm per leg |
 | CLK | input | sequencer clock, 16 MHz. It must run from START until DONE |
 | RST_N | input | asynchronous reset, active low; returns everything to sleep with the bridge off |
 | START | input | a rising edge starts one double-sided measurement. It is taken only while no measurement runs, after reset or from the CLK edge on which DONE rises, and DONE and ERR fall at once at that edge, with CLK stopped too. Every further edge until DONE rises again is ignored |
 | TEST | input | test mode: VINP/VINN replace the bridge, crossed for the second conversion. Static from START to DONE |
-| TON[3:0] | input | on-time trim, two's complement: the bridge is on for 22 + TON CLK cycles (14 to 29), the sample cycle included. Static from START to DONE |
+| TON[3:0] | input | on-time trim, two's complement: the bridge is on for 22 + TON CLK cycles (14 to 29), the sample cycle included. Static from START to DONE. The specification's rows are met at TON = 0. At the slow corner a negative TON settles the bridge less than 9 tau |
 | D1[9:0], D2[9:0] | output | codes of the two conversions; with the half-code bit h, 2 D + h = floor(1022 + 8192 (V_AP - V_AN)/VDD) |
 | DIFF[11:0] | output | (2 D1 + h1) - (2 D2 + h2), two's complement in half codes, so D1 - D2 = DIFF/2 |
 | DONE | output | high from the end of a measurement until the next START that is taken |
