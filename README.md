@@ -156,11 +156,11 @@ last `signoff run signoff/rutherm.toml`, and `make pictures` the layout pictures
 `make test` prints signoff/pending at its end. benches/blocks/blocks.toml runs the block benches and the crossings
 by hand (doc/block_runs.rst); CI does not run it.
 
-One .ci/run on a clean clone of commit f2fa168, with an empty HOME and the 8 cores of the development machine and
-nothing else running, took 2895 s of wall time and 136 CPU minutes (133.1 user, 2.6 sys), under the 180 CPU minutes
+One .ci/run on a clean clone of commit 7267c8e, with an empty HOME and the 8 cores of the development machine and
+nothing else running, took 2106 s of wall time and 95 CPU minutes (92.7 user, 2.5 sys), under the 180 CPU minutes
 that CI aims at and over its 30-minute wall-time aim. Most of it is the 68 whole-circuit simulations of
 signoff/rutherm.toml (five of them in the planted fault short_reference), four at a time, and the routing of the
 logic (about 3 minutes). The DAC's extraction with LVS takes 8.4 s of CPU time (signoff extract signoff/cdac.toml
 cdac, commit ef98201); the whole-circuit benches simulate it with the parallel units merged, which halves each
 simulation against Magic's netlist as extracted (doc/block_runs.rst, Simulator settings of the whole-circuit decks).
-On a 2-core machine the simulations alone would take about 70 minutes; this was not measured.
+On a 2-core machine the run would take at least half its CPU time, about 48 minutes; this was not measured.
